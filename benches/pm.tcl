@@ -1,0 +1,212 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# pm.tcl    phase margin of the linearised loop
+# ----------------------------------------------------------------------------
+
+# ------------------------------------------------------------------ loop
+# The detector samples once a reference period, which the loop sees as a
+# delay of half a period.
+set divide      4
+set t_ref       250e-9
+set f_target    16.0
+
+set bench_dir   [file dirname [file normalize [info script]]]
+
+proc fail {message} {
+    puts stderr "pm: $message"
+    exit 1
+}
+
+proc env_value {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+# ------------------------------------------------------------------ decks
+# Write a deck from its template, run it, and return the measures it printed.
+proc run_deck {template name substitutions} {
+    set in [open [file join $::bench_dir $template]]
+    set text [read $in]
+    close $in
+    set map [list @HEADER@ $::header @NETLIST@ $::netlist]
+    foreach {key value} $substitutions {
+        lappend map @$key@ $value
+    }
+    set deck [file join $::run_dir $name.sp]
+    set log  [file join $::run_dir $name.log]
+    set out [open $deck w]
+    puts -nonewline $out [string map $map $text]
+    close $out
+
+    set here [pwd]
+    cd $::run_dir
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$status} {
+        fail "$name: ngspice failed ($message), see $log"
+    }
+
+    set values [dict create]
+    set in [open $log]
+    foreach line [split [read $in] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> key value]
+                && [string is double -strict $value]} {
+            dict set values [string tolower $key] $value
+        }
+    }
+    close $in
+    return $values
+}
+
+proc require {values key deck} {
+    if {![dict exists $values $key]} {
+        fail "$deck printed no $key"
+    }
+    return [dict get $values $key]
+}
+
+# Oscillator frequency in MHz at one control voltage
+proc frequency {vctrl} {
+    set tag [format "pm_kvco_%03d" [incr ::kvco_runs]]
+    set values [run_deck pm_kvco.sp $tag [list VCTRL [format %.5f $vctrl] VHALF $::vhalf]]
+    set t_first [require $values t_first $tag]
+    set t_last  [require $values t_last $tag]
+    if {$t_last <= $t_first} {
+        fail "$tag: edges out of order"
+    }
+    set f [expr {8.0 / ($t_last - $t_first) / 1e6}]
+    puts stderr [format "pm: %.4f V  %.4f MHz" $vctrl $f]
+    return $f
+}
+
+# ------------------------------------------------------------------ loop gain
+# L(f) = ICP Z(f) KVCO / (j 2 pi f N) exp(-j pi f T_REF), with KVCO in Hz/V.
+# Returns a list of {f magnitude phase_deg}.
+proc loop_gain {impedance icp kvco_hz divide t_ref} {
+    set pi [expr {acos(-1.0)}]
+    set gain {}
+    foreach {f re im} $impedance {
+        set z_mag   [expr {hypot($re, $im)}]
+        set z_phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$z_phase > 0} {
+            set z_phase [expr {$z_phase - 360.0}]
+        }
+        set mag   [expr {$icp * $z_mag * $kvco_hz / (2.0 * $pi * $f * $divide)}]
+        set phase [expr {$z_phase - 90.0 - 180.0 * $f * $t_ref}]
+        lappend gain [list $f $mag $phase]
+    }
+    return $gain
+}
+
+# First crossing of unity gain from above, interpolated in log f.
+# Returns {crossover_hz phase_margin_deg}.
+proc crossover {gain} {
+    set previous {}
+    foreach point $gain {
+        lassign $point f mag phase
+        if {$previous ne {}} {
+            lassign $previous f0 mag0 phase0
+            if {$mag0 >= 1.0 && $mag < 1.0} {
+                set share [expr {log($mag0) / (log($mag0) - log($mag))}]
+                set fc    [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
+                set pc    [expr {$phase0 + $share * ($phase - $phase0)}]
+                return [list $fc [expr {180.0 + $pc}]]
+            }
+        }
+        set previous $point
+    }
+    error "the loop gain does not cross unity in the sweep"
+}
+
+# ------------------------------------------------------------------ main
+proc main {} {
+    set ::header  [env_value SIGNOFF_HEADER]
+    set ::netlist [env_value SIGNOFF_NETLIST]
+    set ::run_dir [env_value SIGNOFF_DIR]
+    set vdd       [env_value SIGNOFF_VDD]
+    foreach path [list $::header $::netlist $::run_dir] {
+        if {![file exists $path]} {
+            fail "$path does not exist"
+        }
+    }
+    set ::vhalf [format %.4f [expr {$vdd / 2.0}]]
+    set ::kvco_runs 0
+
+    # A chord from 0.8 to 0.9 V guesses the lock voltage. A pair 50 mV apart
+    # is then moved until it brackets 16 MHz, and gives KVCO as its slope.
+    set v_low  0.8
+    set v_high 0.9
+    set f_low  [frequency $v_low]
+    set f_high [frequency $v_high]
+    for {set step 0} {1} {incr step} {
+        if {$f_high <= $f_low} {
+            fail "the oscillator does not tune between $v_low and $v_high V"
+        }
+        set slope [expr {($f_high - $f_low) / ($v_high - $v_low)}]
+        set vlock [expr {$v_low + ($::f_target - $f_low) / $slope}]
+        if {$v_high - $v_low < 0.06 && $vlock >= $v_low && $vlock <= $v_high} {
+            break
+        }
+        if {$step == 4 || $vlock < 0.1 || $vlock > 1.5} {
+            fail "no control voltage gives $::f_target MHz (last guess $vlock V)"
+        }
+        set v_low  [expr {$vlock - 0.025}]
+        set v_high [expr {$vlock + 0.025}]
+        set f_low  [frequency $v_low]
+        set f_high [frequency $v_high]
+    }
+    set kvco_mhz $slope
+
+    # Pump currents at the lock voltage
+    set values [run_deck pm_icp.sp pm_icp [list VCTRL [format %.5f $vlock]]]
+    set i_up   [require $values i_up pm_icp]
+    set i_down [expr {-[require $values i_down pm_icp]}]
+    if {$i_up <= 0 || $i_down <= 0} {
+        fail "pump currents have the wrong sign (up $i_up, down $i_down)"
+    }
+    set icp [expr {($i_up + $i_down) / 2.0}]
+    set mismatch [expr {100.0 * abs($i_up - $i_down) / $icp}]
+
+    # Filter impedance
+    set data [file join $::run_dir pm_lpf.data]
+    file delete $data
+    run_deck pm_lpf.sp pm_lpf [list VCTRL [format %.5f $vlock] DATA $data]
+    if {![file exists $data]} {
+        fail "pm_lpf wrote no impedance"
+    }
+    set impedance {}
+    set in [open $data]
+    foreach line [split [read $in] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 3 || ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        lappend impedance {*}[lrange $fields 0 2]
+    }
+    close $in
+    if {[llength $impedance] < 90} {
+        fail "pm_lpf wrote too few points"
+    }
+
+    set gain [loop_gain $impedance $icp [expr {$kvco_mhz * 1e6}] $::divide $::t_ref]
+    if {[catch {crossover $gain} result]} {
+        fail $result
+    }
+    lassign $result fc margin
+
+    puts [format "vctrl_16m_v = %.4f" $vlock]
+    puts [format "kvco_mhz_per_v = %.3f" $kvco_mhz]
+    puts [format "icp_up_ua = %.4f" [expr {$i_up * 1e6}]]
+    puts [format "icp_down_ua = %.4f" [expr {$i_down * 1e6}]]
+    puts [format "icp_ua = %.4f" [expr {$icp * 1e6}]]
+    puts [format "cp_mismatch_pct = %.3f" $mismatch]
+    puts [format "crossover_khz = %.2f" [expr {$fc / 1e3}]]
+    puts [format "phase_margin_deg = %.2f" $margin]
+}
+
+# Sourced by a test, only the procedures are defined.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    main
+}

@@ -1,0 +1,110 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=========================
+dubramp design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit work by reviewers who had only the
+requirements and the plan. Each finding is listed below with the fix that the
+design carries and the bench or row of ``signoff/dubramp.toml`` that shows it.
+Rows in ``signoff/pending`` are still open, and the run that must show them is
+named all the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At 1.5 V, ss, -40 C the threshold VTH fell to 0.4 V, below an NMOS
+       pair's input floor and above a PMOS pair's ceiling, so the comparator
+       could not sense it.
+     - high
+     - The ramp falls from VDD with C_R to VDD and a PMOS reset, the V-to-I
+       pair sinks I_R from RAMP, and an NMOS comparator compares RAMP with
+       VDD - VTH at 1.1 to 1.3 V.
+     - ``tune`` at slow (row tuning_mismatch), ``loop`` at slow (rows
+       locked_frequency, cold_lock)
+   * - D2
+     - A series T-switch on VCTRL passes UP current only to 0.6 to 0.7 V and
+       DN current only above 0.9 to 1.2 V, so the pump stalls at the slow
+       lock point near 0.95 V.
+     - high
+     - Isolation moves into the pump's legs: S1 between source and cascode,
+       the cascode S2 turned off at its rail asleep, S3 tying the S1-S2 node
+       to the opposite rail.
+     - ``loop`` at slow (locked_frequency, cold_lock), ``pm`` prints
+       cp_mismatch_pct, ``wake`` and ``droop`` at fast
+   * - D3
+     - The V-to-I pair's input floor lay above VREF at slow and above the
+       lock point at fast, so the pair left its linear law and KVCO rose
+       several-fold.
+     - high
+     - VREF is set from the pair's floor, and the span IT R_S puts 16 MHz
+       inside the control window at every corner.
+     - ``tune`` at all three corners (row lock_voltage) and at slow with 30
+       samples (tuning_mismatch), ``pm``
+   * - D4
+     - With the half-period sampling delay the phase margin was 42 to 43
+       degrees at the fast corner.
+     - medium
+     - ICP = 10 uA, R_F = 33 kOhm, C1 = 60 pF, C2 = 0.8 pF.
+     - ``pm`` at every corner (loop_phase_margin)
+   * - D5
+     - From a discharged filter the slow corner took 41 to 61 reference
+       cycles to CLK_READY, because ICP/C1 is fixed by the loop dynamics.
+     - high
+     - On enable a detector flags VCTRL below about 0.3 V, and C1 and VCTRL
+       are preset to VREF before RUN. A held VCTRL is never touched.
+     - ``loop`` at slow (cold_lock), ``wake`` prints vctrl_step_mv at every
+       corner
+   * - D6
+     - With EN high during the supply ramp, the release flops and the lock
+       detector could start in any state, so CLK_READY could rise over a cold
+       oscillator.
+     - high
+     - BIAS_OK holds the release flops cleared, so power-up takes the
+       EN-rising path.
+     - ``bias`` with a supply ramp from both states of the release flops
+       (bias_startup, own row release_order)
+   * - D7
+     - EN falling inside a CLK pulse collapsed the comparator's bias and cut
+       the pulse to 1 to 4 ns.
+     - medium
+     - Split power-down: the pump and detector stop at once, the oscillator,
+       clkout and bias only after the output gate has closed.
+     - ``wake`` with EN falling inside a CLK pulse (wake_runt)
+   * - D8
+     - The bias start-up had no margin against 100 ns, and RUN did not wait
+       for it.
+     - medium
+     - 50 ns at typical, 80 ns at slow, and RUN waits for BIAS_OK.
+     - ``bias`` at every corner (bias_startup), ``wake`` (wake_lock)
+   * - D9
+     - The lock detector counted the reset state of the window flops as a
+       compare, so CLK_READY came after three real compares.
+     - low
+     - Both window flops reset to the slipped state.
+     - ``wake`` and ``loop`` print ready_cycles; the lock detector's own
+       bench is not built yet (pending)
+   * - D10
+     - The leakage budget on VCTRL was off by a factor of 1000.
+     - low
+     - The budget is 2.9 nA for 2.4 mV in 50 us on 61 pF, and 0.27 nA for
+       the 5 mV in 1 ms stretch row.
+     - ``droop`` prints leak_na, ``wake`` prints vctrl_step_mv and
+       sleep_change_mv
+   * - D11
+     - The centre-period formula was inverted and sized a 48 MHz oscillator.
+     - low
+     - With ITH = IT/2 the centre period is C_R R_TH + t_d.
+     - ``tune`` prints f_vref_mhz
