@@ -29,6 +29,7 @@ sim: build
 # The benches' measurements against signals with known answers
 check:
 	tclsh tests/run.tcl
+	tclsh tests/pm_test.tcl
 
 # ------------------------------------------------------------------ sign-off
 

@@ -61,11 +61,13 @@ xpb mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp
 
 * ---------------------------------------------------------------- flip-flop
 * Six-NAND edge-triggered flop on the rising CK edge, asynchronous set (SN)
-* and clear (RN), both active low.
+* and clear (RN), both active low. s4 is the input next to s3's output: with
+* D high and s4 low, a rising CK would otherwise share s3's charge with the
+* discharged stack and flip the s3-s4 latch, so the edge was lost in the loop.
 .subckt dubramp_clkout_dff VDD VSS D CK SN RN Q QN
 xs1 VDD VSS SN s4 s2 s1 dubramp_clkout_nand3
 xs2 VDD VSS s1 CK RN s2 dubramp_clkout_nand3
-xs3 VDD VSS s2 CK s4 s3 dubramp_clkout_nand3
+xs3 VDD VSS s4 CK s2 s3 dubramp_clkout_nand3
 xs4 VDD VSS s3 D  RN s4 dubramp_clkout_nand3
 xq  VDD VSS SN s2 QN Q  dubramp_clkout_nand3
 xqn VDD VSS Q  s3 RN QN dubramp_clkout_nand3

@@ -2,7 +2,7 @@
 * ctrl.spice    enable, reference gate and release flops
 * ----------------------------------------------------------------------------
 
-.subckt dubramp_ctrl VDD VSS REF EN BIAS_OK BUSY CLK_ON REFI PRE RUN HOLD SLP PD
+.subckt dubramp_ctrl VDD VSS REF EN BIAS_OK BUSY CLK_ON REFI PRE RUN HOLD SLP PD OFF
 
 * ---------------------------------------------------------------- enable buffer
 * A minimum first stage, because EN may ramp slowly
@@ -41,6 +41,11 @@ xrun   VDD VSS runqn   RUN     dubramp_ctrl_inv wn=1 wp=2
 * up to 15 fF of wire.
 xhold  VDD VSS RUN     CLK_ON  HOLD    dubramp_ctrl_nor2 wn=0.84 wp=2.52
 xpd    VDD VSS enable  CLK_ON  PD      dubramp_ctrl_nor2 wn=0.84 wp=2.52
+
+* The output gate's flops may power up set with EN high, which would pass
+* pulses before CLK_READY, so they are also cleared until BIAS_OK rises.
+xoffn  VDD VSS PD      pdbar           dubramp_ctrl_inv
+xoff   VDD VSS pdbar   BIAS_OK OFF     dubramp_ctrl_nand2
 
 * ---------------------------------------------------------------- wire estimates
 cw_refbar  refbar VSS 1f
@@ -86,11 +91,13 @@ xpb mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp
 
 * ---------------------------------------------------------------- flip-flop
 * Six-NAND edge-triggered flop on the rising CK edge, asynchronous set (SN)
-* and clear (RN), both active low.
+* and clear (RN), both active low. s4 is the input next to s3's output: with
+* D high and s4 low, a rising CK would otherwise share s3's charge with the
+* discharged stack and flip the s3-s4 latch, so the edge was lost in the loop.
 .subckt dubramp_ctrl_dff VDD VSS D CK SN RN Q QN
 xs1 VDD VSS SN s4 s2 s1 dubramp_ctrl_nand3
 xs2 VDD VSS s1 CK RN s2 dubramp_ctrl_nand3
-xs3 VDD VSS s2 CK s4 s3 dubramp_ctrl_nand3
+xs3 VDD VSS s4 CK s2 s3 dubramp_ctrl_nand3
 xs4 VDD VSS s3 D  RN s4 dubramp_ctrl_nand3
 xq  VDD VSS SN s2 QN Q  dubramp_ctrl_nand3
 xqn VDD VSS Q  s3 RN QN dubramp_ctrl_nand3

@@ -5,7 +5,7 @@
 .subckt dubramp VDD VSS REF EN CLK CLK_READY
 
 * ---------------------------------------------------------------- control
-xctrl VDD VSS REF EN BIAS_OK BUSY CLK_ON REFI PRE RUN HOLD SLP PD dubramp_ctrl
+xctrl VDD VSS REF EN BIAS_OK BUSY CLK_ON REFI PRE RUN HOLD SLP PD OFF dubramp_ctrl
 
 * ---------------------------------------------------------------- reference
 xbias VDD VSS PD IB_SAW IB_CP IB_LPF BIAS_OK dubramp_bias
@@ -21,7 +21,7 @@ xlpf VDD VSS VCTRL VREF IB_LPF PRE BUSY dubramp_lpf
 
 * ---------------------------------------------------------------- lock and output
 xlock REFI RUN SLIP CLK_READY VDD VSS dubramp_lockdet
-xout VDD VSS OSC CLK_READY PD CLK CLK_ON dubramp_clkout
+xout VDD VSS OSC CLK_READY OFF CLK CLK_ON dubramp_clkout
 
 * ---------------------------------------------------------------- wire estimates
 * Routing between blocks, about 100 um of metal 1 to 2 each
@@ -29,6 +29,7 @@ cw_refi  REFI    VSS 10f
 cw_run   RUN     VSS 15f
 cw_hold  HOLD    VSS 5f
 cw_pd    PD      VSS 15f
+cw_off   OFF     VSS 5f
 cw_slp   SLP     VSS 5f
 cw_pre   PRE     VSS 5f
 cw_busy  BUSY    VSS 5f
