@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 SIGNOFF ?= signoff
-JOBS    ?= $(shell nproc)
+# Twice the cores, so that the long loop and wake runs all start at once
+JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build sim check test lock clean

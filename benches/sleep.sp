@@ -32,12 +32,13 @@ cwire  clk 0 20f
 .save v(clk) i(vdd) v(xdut.pd)
 .tran 0.1n 4u 0 2n
 
-* Four reference cycles after the start-up transient has died out
-.meas tran i_supply avg i(vdd) from=3u to=4u
-.meas tran pd_level min v(xdut.pd) from=3u to=4u
-.meas tran clk_max  max v(clk)     from=3u to=4u
 .control
 run
+
+* Four reference cycles after the start-up transient has died out
+meas tran i_supply avg i(vdd) from=3u to=4u
+meas tran pd_level min v(xdut.pd) from=3u to=4u
+meas tran clk_max  max v(clk)     from=3u to=4u
 let idd_ua = -1e6*i_supply
 print idd_ua
 .endc

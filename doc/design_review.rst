@@ -108,3 +108,47 @@ named all the same.
      - low
      - With ITH = IT/2 the centre period is C_R R_TH + t_d.
      - ``tune`` prints f_vref_mhz
+
+2 Second review
+===============
+
+A second reading of the plan found three more cases, each entered here with
+the design's answer and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The output gate's latch closed on the rising comparator pulse while
+       CLK_READY and EN changed on other clocks, so a pulse could rise as
+       the latch input changed and CLK could carry a partial pulse.
+     - high
+     - CLK_READY passes two flops on OSC's falling edge before the gate, the
+       gate opens and closes only while OSC is low, and the oscillator keeps
+       running until the synchronised enable is low.
+     - ``gate`` switches CLK_READY 0.3, 0.1 and 0 ns either side of both
+       OSC edges (own row gate_runt), ``wake`` (wake_runt)
+   * - R2
+     - A preset T-switch from a VREF follower has too little gate drive near
+       VREF at the slow corner, so the cold-start preset stalls a few tenths
+       of a volt short and the cold lock misses 40 cycles.
+     - high
+     - The preset charges C1's top plate from VDD through PMOS switches and a
+       3.5 kOhm res_high_po, isolated like the pump's up leg, and an NMOS
+       comparator at VREF stops it.
+     - ``loop`` at slow (cold_lock)
+   * - R3
+     - VREF tracking the NMOS threshold, on top of the RC corners, put the
+       fast corner's lock voltage near 0.45 V and the slow one near 1.05 V.
+     - medium
+     - VREF is the pair's gate drop plus an IB R_V drop, which is smallest
+       at slow and largest at fast, so VREF rises from slow to fast and
+       offsets the RC spread.
+     - ``tune`` at every corner (own row lock_voltage) and at slow with 30
+       samples (tuning_mismatch), ``pm`` prints vctrl_16m_v
