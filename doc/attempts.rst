@@ -12,7 +12,8 @@ Attempts at missed limits
 The loop locks and meets its limits at tt and slow, but at 85 C it misses.
 Each attempt is listed with what was changed and the figures of the run that
 followed. Every figure here is from ``signoff run -j 8 signoff/dubramp.toml``
-on the schematics unless a bench run is named.
+on the schematics, repeated with the same figures by ``bash .ci/run`` on a
+clean clone.
 
 .. list-table::
    :header-rows: 1

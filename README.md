@@ -45,8 +45,9 @@ The macro has six pins, listed in the following table.
 ## 2 Results
 
 Every figure below is on the schematics, since no block is drawn yet. The
-figures come from one `signoff run -j 8 signoff/dubramp.toml` on this tree,
-named by its bench, and rows that are not met stand in `signoff/pending`.
+figures come from `bash .ci/run` on a clean clone of this tree, which ran
+`signoff run -j 16 signoff/dubramp.toml` and ended in SIGNOFF OPEN after 41
+minutes. Rows that are not met stand in `signoff/pending`.
 
 The following table gives each row of the specification and the project's own
 rows, with the bench that measured it. A dash means the run printed no value.
@@ -71,14 +72,12 @@ rows, with the bench that measured it. A dash means the run printed no value.
 | RUN after the reference settles at power-up (own) | 0 ns min | 396 | 631 | 364 | bias |
 | CLK at power-up before CLK_READY (own) | 0.2 V | 0.050 | 0.051 | 0.049 | bias |
 | Runts with CLK_READY at OSC edges (own) | 0 | 0 | 0 | 0 | gate |
-| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.843 | 0.893 (pm) | 0.775 | tune, pm |
+| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.843 | 0.892 | 0.775 | tune |
 
 The loop locks at tt and slow from a discharged filter. At 85 C the lock
 detector never releases CLK_READY at tt and fast, although the control voltage
 settles and holds, and the fast loop loses CLK edges late in its run. These
-misses and their attempts are recorded in `doc/attempts.rst`. The sleep current
-and VCTRL at tt and fast come from `signoff sim` of the sleep and tune benches
-after a fix to the sleep deck's measures, on the same circuits.
+misses and their attempts are recorded in `doc/attempts.rst`.
 
 ## 3 Commands
 
