@@ -7,8 +7,9 @@ Output gate open at power-up
 =====================================
 
 Seen in
-   The output gate's own bench with its flops started set by ``.ic``: two
-   whole CLK pulses passed while CLK_READY was low.
+   A scratch bench of the output gate alone, with its flops started set by
+   ``.ic`` and not kept in the project: two whole CLK pulses passed while
+   CLK_READY was low.
 
 Cause
    With EN high during the supply ramp, PD (NOT EN AND NOT CLK_ON) stays low,

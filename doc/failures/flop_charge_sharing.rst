@@ -21,6 +21,8 @@ Cause
 
 Fix
    s4 is now the input next to s3's output in all four blocks, so with s4
-   low the stack is cut at the top and s3 keeps its charge. The detector's
-   replay of the failing REFI and FB edges passed before and after the
-   change, so the replay alone does not show the hazard; the whole loop does.
+   low the stack is cut at the top and s3 keeps its charge. A scratch replay
+   of the failing REFI and FB edges into the detector alone, run before the
+   change and not kept in the project, did not lose the edge, so only the
+   whole loop shows the hazard. The ``loop`` run of the clean-clone CI, after
+   the change, locks at tt and slow with no lost edge.

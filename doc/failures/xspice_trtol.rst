@@ -21,7 +21,9 @@ Cause
    the same setting left DN stuck high instead.
 
 Fix
-   trtol stays at ngspice's XSPICE value of 1, with gear integration. Rerun
-   from the same netlist, the tt loop then converged smoothly, the phase
-   error falling from 9.3 ns to 2.3 ns over ten compares with no slip. The
-   loop and wake benches take longer, so they are given 75 minutes.
+   trtol stays at ngspice's XSPICE value of 1, with gear integration. A
+   scratch rerun of the same tt netlist to 4.6 us, not kept in the project,
+   then converged smoothly, the phase error falling from 9.3 ns to 2.3 ns
+   over ten compares with no slip. In the clean-clone CI run the ``loop``
+   bench locks at tt and slow. The loop and wake benches take longer, so
+   they are given 75 minutes.
