@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim check test lock clean
+.PHONY: all build layout sim check test lock clean fidelity en-phase crossed
 
 all: build
 
@@ -19,11 +19,75 @@ build/rtl/dubramp_lockdet.vvp: rtl/dubramp_lockdet.sv benches/lockdet_cosim.v
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# ------------------------------------------------------------------ layout
+
+# Drawn sawtooth core, GDS and .mag with the generator cells
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dubramp_saw.gds
+
+build/layout/dubramp_saw.gds: layout/saw.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/saw.tcl
+
+# The committed picture of the layout, redrawn by hand after a layout change
+doc/layout_saw.png: build/layout/dubramp_saw.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # ------------------------------------------------------------------ simulation
 
 # Whole loop at the typical corner, cold start
 sim: build
 	$(SIGNOFF) sim signoff/dubramp.toml loop --corner tt
+
+# ------------------------------------------------------------------ design runs
+# Outside CI. Their results are recorded in doc/ by hand, failures too.
+
+# The long benches again with chgtol a decade below the sign-off setting, and
+# the flop outputs written out and searched for edges that no input explains
+EDGES ?= ../shared/tools/edges_without_cause.py
+FIDELITY = build/fidelity
+FLOP_CAUSES = 'v(xdut.up):v(xdut.refi),v(xdut.xpfd.resetn)' \
+              'v(xdut.dn):v(xdut.fb),v(xdut.xpfd.resetn)' \
+              'v(xdut.fb):v(xdut.xdiv.clock),v(xdut.run)' \
+              'v(xdut.xdiv.q1):v(xdut.xdiv.clock),v(xdut.run)' \
+              'v(xdut.slip):v(xdut.xpfd.refsample),v(xdut.xpfd.fbsample),v(xdut.run)'
+
+fidelity: build
+	mkdir -p $(FIDELITY)
+	sed -e 's/chgtol=1e-15/chgtol=1e-16/' \
+	    -e 's/^options = .*/&\ninit    = ["set fidelity_raw"]/' \
+	    signoff/dubramp.toml > $(FIDELITY)/dubramp.toml
+	grep -q 'chgtol=1e-16' $(FIDELITY)/dubramp.toml
+	$(SIGNOFF) sim -j 4 --samples 0 --out $(FIDELITY)/loop $(FIDELITY)/dubramp.toml loop > $(FIDELITY)/loop.log 2>&1; \
+	  status=$$?; cat $(FIDELITY)/loop.log; exit $$status
+	$(SIGNOFF) sim --out $(FIDELITY)/wake $(FIDELITY)/dubramp.toml wake --corner fast > $(FIDELITY)/wake.log 2>&1; \
+	  status=$$?; cat $(FIDELITY)/wake.log; exit $$status
+	status=0; for raw in $(FIDELITY)/*/spec/*/*/fidelity.raw; do \
+	  echo "== $$raw"; vdd=$$(sed -n 's/^.param vdd=//p' $$(dirname $$raw)/run.sp | head -n 1); \
+	  python3 $(EDGES) $$raw $$vdd $(FLOP_CAUSES) || status=1; \
+	done; exit $$status
+
+# Enable from sleep at slow and 85 C with EN rising at ten phases of the
+# reference period, two of them within 0.5 ns of each reference edge (EN
+# crosses half the supply 0.5 ns after en_phase, and REF falls 125 ns after
+# it rises)
+EN_PHASES = -0.8e-9,-0.1e-9,30e-9,62e-9,94e-9,124.2e-9,124.9e-9,156e-9,187e-9,219e-9
+en-phase: build
+	mkdir -p build
+	$(SIGNOFF) sim -j 5 --out build/en_phase signoff/dubramp.toml wake_phase --corner slow \
+	  --at temp=85 --at en_phase=$(EN_PHASES) > build/en_phase.log 2>&1; \
+	  status=$$?; cat build/en_phase.log; exit $$status
+
+# Each block's shortest bench at the crossings of the ranges in sweeps/
+CROSSED_CORNERS = ff_hot_low ss_rc_low ff_rc_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high
+CROSSED_BENCHES = tune pm gate bias match
+crossed: build
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+	  $(SIGNOFF) sim -j 5 --samples 0 --out build/crossed/$$corner sweeps/crossed.toml \
+	    $(CROSSED_BENCHES) --corner $$corner > build/crossed/$$corner.log 2>&1; status=$$?; \
+	  cat build/crossed/$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
 
 # ------------------------------------------------------------------ own tests
 
@@ -35,7 +99,7 @@ check:
 # ------------------------------------------------------------------ sign-off
 
 # Every configuration, whole; open rows are printed from signoff/pending
-test: build check
+test: build layout check
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

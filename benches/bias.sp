@@ -1,103 +1,95 @@
-dubramp bias: reference start-up at enable and at power-up
+dubramp bias: reference start-up at enable, or at power-up from 0 V
 * ----------------------------------------------------------------------------
-* bias.sp    reference start-up at enable and power-up
+* bias.sp    reference start-up at enable and at power-up
 * ----------------------------------------------------------------------------
 
 .include ../circuits/dubramp.spice
+.include lockdet_cosim.spice
 
-* ---------------------------------------------------------------- rig
-* Control, reference, the three clients that mirror IB, and the output gate. The pump's share
-* of IB is brought out, so that an ammeter can sit between bias and pump.
-.subckt startup_rig vdd ref en run ok ib_out ib_in clk
-xctrl vdd 0 ref en ok busy clk_on refi pre run hold slp pd off dubramp_ctrl
-xbias vdd 0 pd ib_saw ib_out ib_lpf ok dubramp_bias
-xsaw  vdd 0 vctrl ib_saw hold pd osc vref dubramp_saw
-xcp   vdd 0 up dn slp ib_in vctrl dubramp_cp
-xlpf  vdd 0 vctrl vref ib_lpf pre busy dubramp_lpf
-rup    up     0 1k
-rdn    dn     0 1k
-xout  vdd 0 osc ready off clk clk_on dubramp_clkout
-* the lock detector holds CLK_READY low while RUN is low
-rready ready  0 1k
-cw_clk clk    0 30f
-.ends startup_rig
+* ---------------------------------------------------------------- case
+* With ramp = 0 the supply is steady and EN steps at 100 ns. Otherwise the
+* supply ramps from 0 V over ramp with EN tied to it, and state sets the
+* release flops and the output gate's flops (1) or clears them (0). A row
+* chooses both with at; each case is its own run, because the lock
+* detector's co-simulation cannot be reloaded within one.
+.param ramp     = 0
+.param state    = 0
+.param sup_rise = {max(ramp, 1n)}
+.param en_delay = {ramp > 0 ? 1p : 100n}
+.param en_rise  = {ramp > 0 ? ramp : 1n}
+.csparam supply = {vdd}
+.csparam ramp_s = {ramp}
 
-* ---------------------------------------------------------------- reference clock
-vref refsrc 0 pulse(0 {vdd} 50n 1n 1n 124n 250n)
-rref refsrc ref 50
+* ---------------------------------------------------------------- supplies
+vdd   vdd    0 pwl(0 0 {sup_rise} {vdd})
+vload vload  0 pwl(0 0 {sup_rise} {vdd})
 
-* ---------------------------------------------------------------- enable step
-* Supply steady, EN rises at 100 ns
-vdde  vdde  0 {vdd}
-vene  ensrc 0 pwl(0 0 100n 0 101n {vdd})
-rene  ensrc ene 50
-xe    vdde ref ene rune oke ibe ibe_in clke startup_rig
-vame  ibe ibe_in 0
+* ---------------------------------------------------------------- reference and enable
+* 4 MHz through 50 ohm with 1 ns edges
+vref  refsrc 0 pulse(0 {vdd} 50n 1n 1n 124n 250n)
+rref  refsrc ref 50
+ven   ensrc  0 pwl(0 0 {en_delay} 0 {en_delay + en_rise} {vdd})
+ren   ensrc  en 50
 
-* ---------------------------------------------------------------- power-up, EN high
-* The supply ramps from 0.9 V, where the release flops hold the state that
-* .ic gives them, to vdd in 100 ns. Copy 1 starts with PRE, RUN and the output
-* gate's flops set, copy 0 with them clear. The run starts from those states with every other node at
-* 0 V (uic), as at a power-up, because an operating point would clear them.
-vdd1  vdd1  0 pwl(0 0.9 50n 0.9 150n {vdd})
-xp1   vdd1 ref vdd1 run1 ok1 ib1 ib1_in clk1 startup_rig
-vam1  ib1 ib1_in 0
-vdd0  vdd0  0 pwl(0 0.9 50n 0.9 150n {vdd})
-xp0   vdd0 ref vdd0 run0 ok0 ib0 ib0_in clk0 startup_rig
-vam0  ib0 ib0_in 0
-.ic v(xp1.xctrl.preq)=0.9 v(xp1.xctrl.preqn)=0 v(xp1.xctrl.runq)=0.9 v(xp1.xctrl.runqn)=0
-.ic v(xp1.xout.sync)=0.9 v(xp1.xout.syncn)=0 v(xp1.xout.gate)=0.9 v(xp1.xout.gaten)=0
-.ic v(xp0.xctrl.preq)=0 v(xp0.xctrl.preqn)=0.9 v(xp0.xctrl.runq)=0 v(xp0.xctrl.runqn)=0.9
+* ---------------------------------------------------------------- macro
+xdut vdd 0 ref en clk clk_ready dubramp
 
-.save v(clk1) v(clk0) v(ene) i(vame) i(vam1) i(vam0) v(rune) v(run1) v(run0) v(oke) v(ok1) v(ok0) v(vdde) v(vdd1)
-.tran 0.05n 1.6u 0 1n uic
+* ---------------------------------------------------------------- output load
+* Four clock buffers of the clock tree, on the same supply, and 20 fF of wire
+xload1 clk 0 0 vload vload tree1 sky130_fd_sc_hd__clkbuf_4
+xload2 clk 0 0 vload vload tree2 sky130_fd_sc_hd__clkbuf_4
+xload3 clk 0 0 vload vload tree3 sky130_fd_sc_hd__clkbuf_4
+xload4 clk 0 0 vload vload tree4 sky130_fd_sc_hd__clkbuf_4
+cwire  clk 0 20f
 
+* ---------------------------------------------------------------- flop states
+* Every other node starts at 0 V (uic), as at a power-up, because an
+* operating point would clear the flops.
+.ic v(xdut.xctrl.xfpre.m1)={0.9*state} v(xdut.xctrl.xfpre.m2)={0.9*(1-state)} v(xdut.xctrl.xfpre.mf)={0.9*state}
+.ic v(xdut.xctrl.xfpre.s1)={0.9*(1-state)} v(xdut.xctrl.preq)={0.9*state} v(xdut.xctrl.preqn)={0.9*(1-state)}
+.ic v(xdut.xctrl.xfrun.m1)={0.9*state} v(xdut.xctrl.xfrun.m2)={0.9*(1-state)} v(xdut.xctrl.xfrun.mf)={0.9*state}
+.ic v(xdut.xctrl.xfrun.s1)={0.9*(1-state)} v(xdut.xctrl.runq)={0.9*state} v(xdut.xctrl.runqn)={0.9*(1-state)}
+.ic v(xdut.xout.xs1.m1)={0.9*state} v(xdut.xout.xs1.m2)={0.9*(1-state)} v(xdut.xout.xs1.mf)={0.9*state}
+.ic v(xdut.xout.xs1.s1)={0.9*(1-state)} v(xdut.xout.sync)={0.9*state} v(xdut.xout.syncn)={0.9*(1-state)}
+.ic v(xdut.xout.xs2.m1)={0.9*state} v(xdut.xout.xs2.m2)={0.9*(1-state)} v(xdut.xout.xs2.mf)={0.9*state}
+.ic v(xdut.xout.xs2.s1)={0.9*(1-state)} v(xdut.xout.gate)={0.9*state} v(xdut.xout.gaten)={0.9*(1-state)}
+
+* ---------------------------------------------------------------- analysis
+* IB is the drain current of the bias block's output device for the saw.
+* The step limit grows on the 100 us ramp, where REF's edges set the steps.
+.save v(en) v(clk) v(xdut.run) @m.xdut.xbias.xpsaw.msky130_fd_pr__pfet_01v8[id]
+.tran 0.1n {sup_rise + 1.5u} 0 {max(5n, ramp/5000)} uic
+
+* ---------------------------------------------------------------- record
+* The record ends once RUN has risen and at least 300 ns have passed since
+* EN or the end of the ramp, so IB's last value is its settled one.
 .control
+let half = 0.5*supply
+if ramp_s eq 0
+  let t_quiet = 400n
+else
+  let t_quiet = ramp_s + 300n
+end
+stop when v(xdut.run) > $&half when time > $&t_quiet
 run
-let half = 0.5*v(vdde)[0]
+let settle_signal    = @m.xdut.xbias.xpsaw.msky130_fd_pr__pfet_01v8[id]
+let settle_tolerance = 0.01
+.endc
+.include measure_settle.inc
 
-* ---------------------------------------------------------------- enable
-meas tran t_en when v(ene)=$&half rise=1
-meas tran ie_final avg i(vame) from=1.4u to=1.6u
-let dev_e = abs(i(vame) - ie_final)/abs(ie_final)
-let late_e = time*(dev_e gt 0.01)
-let startup_ns = 1e9*(vecmax(late_e) - t_en)
-print startup_ns
-
-* ---------------------------------------------------------------- power-up
-* Settling counts from the supply reaching 95% of vdd, and RUN must rise only
-* after the reference has settled.
-let t95 = 50e-9 + 100e-9*(0.95*v(vdde)[0] - 0.9)/(v(vdde)[0] - 0.9)
-meas tran i1_final avg i(vam1) from=1.4u to=1.6u
-meas tran i0_final avg i(vam0) from=1.4u to=1.6u
-let late_1 = time*(abs(i(vam1) - i1_final)/abs(i1_final) gt 0.01)
-let late_0 = time*(abs(i(vam0) - i0_final)/abs(i0_final) gt 0.01)
-let settle_1 = vecmax(late_1)
-let settle_0 = vecmax(late_0)
-let startup_ns = 1e9*(settle_1 - t95)
-if startup_ns lt 0
-  let startup_ns = 0
-end
-print startup_ns
-let startup_ns = 1e9*(settle_0 - t95)
-if startup_ns lt 0
-  let startup_ns = 0
-end
-print startup_ns
-
-meas tran t_run1 when v(run1)=$&half rise=1 td=100n
-meas tran t_run0 when v(run0)=$&half rise=1 td=100n
-meas tran run1_start max v(run1) from=0 to=2n
-let release_gap_ns = 1e9*(t_run1 - settle_1)
+* ---------------------------------------------------------------- figures
+* The release is RUN's last rising edge in the record
+.control
+meas tran t_run when v(xdut.run)=$&half rise=last
+let release_gap_ns = 1e9*(t_run - settle_time)
 print release_gap_ns
-let release_gap_ns = 1e9*(t_run0 - settle_0)
-print release_gap_ns
-print run1_start
-
-* CLK must stay low at power-up, because CLK_READY is low throughout
-meas tran clk_powerup_v max v(clk1) from=0 to=1.6u
-print clk_powerup_v
-meas tran clk_powerup_v max v(clk0) from=0 to=1.6u
-print clk_powerup_v
+if ramp_s eq 0
+  meas tran t_en when v(en)=$&half rise=1
+  let startup_ns = 1e9*(settle_time - t_en)
+  print startup_ns
+else
+  meas tran clk_powerup_v max v(clk)
+  print clk_powerup_v
+end
 .endc
 .end

@@ -11,7 +11,8 @@ vlow     low    0      0
 * ---------------------------------------------------------------- asleep
 * Bias, oscillator and pump are powered down and the preset is idle.
 xbias    vdd 0 vdd ib_saw ib_cp ib_lpf bias_ok     dubramp_bias
-xsaw     vdd 0 vctrl ib_saw vdd vdd osc vref       dubramp_saw
+xsaw     vdd 0 vctrl ib_saw vdd rstg vref cmpb pb  dubramp_saw
+xsawc    vdd 0 vdd vdd cmpb pb rstg osc         dubramp_sawctl
 xcp      vdd 0 low low vdd ib_cp vctrl             dubramp_cp
 xlpf     vdd 0 vctrl vref ib_lpf low busy          dubramp_lpf
 cw_ctrl  vctrl  0      10f

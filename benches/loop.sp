@@ -1,4 +1,4 @@
-dubramp loop: cold start from a discharged filter, 70 reference cycles
+dubramp loop: cold start from a discharged filter to 20 cycles after lock
 * ----------------------------------------------------------------------------
 * loop.sp    whole loop locking from a discharged filter
 * ----------------------------------------------------------------------------
@@ -31,25 +31,44 @@ cwire  clk 0 20f
 * ---------------------------------------------------------------- discharged filter
 .ic v(xdut.vctrl)=0 v(xdut.xlpf.vc1)=0
 
-.save v(clk) v(clk_ready) v(vdd) i(vdd) v(xdut.vctrl)
-.tran 0.1n 18u 0 1n
+.save v(clk) v(clk_ready) v(vdd) i(vdd) v(en) v(xdut.vctrl) v(xdut.run)
+
+* ---------------------------------------------------------------- flop record
+* Saved for the fidelity runs, which look for flop edges with no cause
+.save v(xdut.refi) v(xdut.fb) v(xdut.up) v(xdut.dn) v(xdut.slip) v(xdut.xpfd.resetn) v(xdut.xpfd.refsample) v(xdut.xpfd.fbsample) v(xdut.xdiv.clock) v(xdut.xdiv.q1)
+.tran 0.1n 17.1u 0 2n
 
 .control
+* ---------------------------------------------------------------- run to lock
+* The record ends 7.15 us after CLK_READY rises, which holds the 20 locked
+* reference cycles that are measured. A loop that never locks runs to the
+* stop time, and its failed measures void the run.
+stop when time > 0.5u when v(clk_ready) > 0.6
 run
+delete all
+let t_hold = time[length(time)-1] + 7.15e-6
+stop when time > $&t_hold
+resume
+if $?fidelity_raw
+  write fidelity.raw
+end
 
 * ---------------------------------------------------------------- enable to ready
-let half = 0.5*mean(v(vdd))
-meas tran t_ready when v(clk_ready)=$&half rise=1
-let ready_cycles = (t_ready - 200.5e-9)/250e-9
+let t_from = 0
+.endc
+.include measure_ready.inc
 
+.control
 * ---------------------------------------------------------------- locked window
-* The last 20 reference cycles
-let window_start = 12.9e-6
-meas tran i_supply avg i(vdd) from=12.9u to=17.9u
-meas tran v_lock avg v(xdut.vctrl) from=12.9u to=17.9u
+* 20 reference cycles from 2 us after CLK_READY. The loop is still settling
+* in the first cycles after the release, when the spread at tt was 1.51 %.
+let window_start = t_ready + 2e-6
+let window_end   = window_start + 5e-6
+meas tran i_supply avg i(vdd) from=$&window_start to=$&window_end
+meas tran v_lock avg v(xdut.vctrl) from=$&window_start to=$&window_end
 let idd_ua = -1e6*i_supply
 
-print ready_cycles idd_ua v_lock
+print idd_ua v_lock
 .endc
 .include measure_period.inc
 .end

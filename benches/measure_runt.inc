@@ -11,7 +11,13 @@ let inside  = time gt window_start
 let high    = (v(clk) gt half)*inside
 let samples = length(high)
 let rising  = high[1,samples-1]*(1 - high[0,samples-2])
-let pulses  = mean(rising)*(samples - 1)
+let pulses  = floor(mean(rising)*(samples - 1) + 0.5)
+
+* Fewer than four pulses would set the locked times from a clipped range
+if pulses < 4
+  echo "measure_runt: $&pulses CLK pulses after window_start, fewer than the four that set the locked times"
+  quit 1
+end
 
 let widths = vector(pulses)
 let gaps   = vector(pulses)

@@ -48,15 +48,21 @@ proc run_deck {template name substitutions} {
         fail "$name: ngspice failed ($message), see $log"
     }
 
-    set values [dict create]
     set in [open $log]
-    foreach line [split [read $in] \n] {
+    set text [read $in]
+    close $in
+    return [read_values $text]
+}
+
+# Every "name = number" line of a log, names in lower case
+proc read_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> key value]
                 && [string is double -strict $value]} {
             dict set values [string tolower $key] $value
         }
     }
-    close $in
     return $values
 }
 
@@ -67,18 +73,34 @@ proc require {values key deck} {
     return [dict get $values $key]
 }
 
+# Frequency in MHz from the eight periods between pm_kvco's two edges
+proc edge_frequency {values deck} {
+    set t_first [require $values t_first $deck]
+    set t_last  [require $values t_last $deck]
+    if {$t_last <= $t_first} {
+        fail "$deck: edges out of order"
+    }
+    return [expr {8.0 / ($t_last - $t_first) / 1e6}]
+}
+
 # Oscillator frequency in MHz at one control voltage
 proc frequency {vctrl} {
     set tag [format "pm_kvco_%03d" [incr ::kvco_runs]]
     set values [run_deck pm_kvco.sp $tag [list VCTRL [format %.5f $vctrl] VHALF $::vhalf]]
-    set t_first [require $values t_first $tag]
-    set t_last  [require $values t_last $tag]
-    if {$t_last <= $t_first} {
-        fail "$tag: edges out of order"
-    }
-    set f [expr {8.0 / ($t_last - $t_first) / 1e6}]
+    set f [edge_frequency $values $tag]
     puts stderr [format "pm: %.4f V  %.4f MHz" $vctrl $f]
     return $f
+}
+
+# Up and down currents of pm_icp, both positive. VCTRL's source takes the up
+# current in and gives the down current out.
+proc pump_currents {values deck} {
+    set i_up   [require $values i_up $deck]
+    set i_down [expr {-[require $values i_down $deck]}]
+    if {$i_up <= 0 || $i_down <= 0} {
+        fail "pump currents have the wrong sign (up $i_up, down $i_down)"
+    }
+    return [list $i_up $i_down]
 }
 
 # ------------------------------------------------------------------ loop gain
@@ -161,11 +183,7 @@ proc main {} {
 
     # Pump currents at the lock voltage
     set values [run_deck pm_icp.sp pm_icp [list VCTRL [format %.5f $vlock]]]
-    set i_up   [require $values i_up pm_icp]
-    set i_down [expr {-[require $values i_down pm_icp]}]
-    if {$i_up <= 0 || $i_down <= 0} {
-        fail "pump currents have the wrong sign (up $i_up, down $i_down)"
-    }
+    lassign [pump_currents $values pm_icp] i_up i_down
     set icp [expr {($i_up + $i_down) / 2.0}]
     set mismatch [expr {100.0 * abs($i_up - $i_down) / $icp}]
 

@@ -22,7 +22,8 @@ vhold    hold   0      pwl(0 {vdd} 150n {vdd} 151n 0)
 * The bias outputs of the pump and the filter are left open, which does not
 * move IB_SAW.
 xbias    vdd 0 pd ib_saw ib_cp ib_lpf bias_ok      dubramp_bias
-xsaw     vdd 0 vctrl ib_saw hold pd osc vref       dubramp_saw
+xsaw     vdd 0 vctrl ib_saw pd rstg vref cmpb pb   dubramp_saw
+xsawc    vdd 0 hold pd cmpb pb rstg osc          dubramp_sawctl
 * divider and clock gate inputs with their wire
 cw_osc   osc    0      20f
 

@@ -11,7 +11,8 @@ xctrl VDD VSS REF EN BIAS_OK BUSY CLK_ON REFI PRE RUN HOLD SLP PD OFF dubramp_ct
 xbias VDD VSS PD IB_SAW IB_CP IB_LPF BIAS_OK dubramp_bias
 
 * ---------------------------------------------------------------- oscillator
-xsaw VDD VSS VCTRL IB_SAW HOLD PD OSC VREF dubramp_saw
+xsaw  VDD VSS VCTRL IB_SAW PD RSTG VREF CMPB PB dubramp_saw
+xsawc VDD VSS HOLD PD CMPB PB RSTG OSC dubramp_sawctl
 xdiv VDD VSS OSC RUN FB dubramp_div4
 
 * ---------------------------------------------------------------- loop
@@ -35,6 +36,9 @@ cw_pre   PRE     VSS 5f
 cw_busy  BUSY    VSS 5f
 cw_biok  BIAS_OK VSS 5f
 cw_osc   OSC     VSS 10f
+cw_rstg  RSTG    VSS 5f
+cw_cmpb  CMPB    VSS 3f
+cw_pb    PB      VSS 3f
 cw_fb    FB      VSS 5f
 cw_up    UP      VSS 5f
 cw_dn    DN      VSS 5f

@@ -34,5 +34,12 @@ clean clone.
        scratch bench of the detector alone, not kept in the project, showed
        SLIP rising at edge offsets of 2 to 3 ns at fast against 3 to 4 ns at
        tt, which points at a window narrower than the hot corners' static
-       phase offset. No waveform of the hot loop has been read yet, so the
-       cause is not confirmed.
+       phase offset. No waveform of the hot loop had been read, so the
+       cause was not confirmed, and a later reading showed it was not the
+       cause: a later rerun of the same netlist at tt and 85 C with a 1 ns
+       step limit measured the window at 5.5 ns against a static phase
+       offset of 0.12 ns. The hot-corner misses came
+       from flop latches that flipped inside one time point with no input
+       edge, which ngspice's truncation test accepted because the charge on
+       a latch node is below its default chgtol of 1e-14 C. Attempt 2 below
+       addresses that cause.

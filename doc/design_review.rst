@@ -152,3 +152,91 @@ the design's answer and the run that covers it.
        offsets the RC spread.
      - ``tune`` at every corner (own row lock_voltage) and at slow with 30
        samples (tuning_mismatch), ``pm`` prints vctrl_16m_v
+
+3 First landing
+===============
+
+The first landing of the whole loop was read against the specification and
+its decks were rerun at single corners. Its findings are listed here with
+the fix the design now carries and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At fast and at tt with 85 C, detector and divider flops flipped inside
+       one time point with no input edge, so DN stayed high for 125 ns, the
+       loop slipped and CLK_READY never rose at 85 C.
+     - high
+     - ``chgtol=1e-15`` and KLU in ``[spice] options`` for every bench, and
+       one 26-device transmission-gate flop in ``circuits/gates.spice``,
+       shared by div4, pfd, ctrl and clkout, in place of ten six-NAND3 flops.
+     - ``loop`` at every corner, ``wake`` at every corner (85 C);
+       ``make fidelity`` reruns them with chgtol a decade lower and lists
+       flop edges with no cause (doc/fidelity.rst)
+   * - L2
+     - The wake bench measured CLK_READY only after the second enable, so at
+       tt and fast its figures described a loop that never locked, and its
+       step limit differed from the loop bench's.
+     - high
+     - The wake bench fails unless CLK_READY rose before sleep, and prints
+       VCTRL at sleep entry, the steps at sleep entry and at wake, and the
+       current asleep. Loop and wake share the 2 ns step limit.
+     - ``wake`` at every corner (wake_lock, wake_runt)
+   * - L3
+     - Start-up was shown only from 0.9 V with ideal stand-ins, and on a
+       1 us ramp from 0 V at slow BIAS_OK rose with IB at 92 % of its final
+       value.
+     - medium
+     - The supply ramps from 0 V in the top cell at 1 us and at 100 us, from
+       both states of the release flops, and RUN must rise after IB has
+       settled within 1 %.
+     - ``bias`` at every corner (bias_startup, own row release_order)
+   * - L4
+     - The cycle-to-cycle spread measure passed every case with its abs()
+       removed, and the settling, ready-cycle, tuning-search and pm parsing
+       code had no known-answer case.
+     - medium
+     - Known-answer, worst-pick-in-both-orders and must-fail cases for each
+       measurement the project writes.
+     - ``make check`` (``tests/run.tcl``, ``tests/pm_test.tcl``)
+   * - L5
+     - Release timing was simulated at one enable phase only.
+     - medium
+     - The enable phase is swept over one reference period at slow and 85 C,
+       and the wake bench runs the worst phase.
+     - ``make en-phase`` (doc/en_phase.rst), ``wake`` (wake_lock)
+   * - L6
+     - The sleep current was measured from power-up with EN low, so no latch
+       passed through a run and a sleep entry.
+     - medium
+     - The sleep bench locks, enters sleep inside a CLK pulse and averages
+       the supply current over the last 10 us of 20 us asleep; the wake
+       bench prints its own current asleep too.
+     - ``sleep`` at tt, 85 C (sleep_current)
+   * - L7
+     - The README claimed -40 to 85 C while the 85 C rows were pending, and
+       a centre frequency set by passives only, while the reset pulse is
+       7 % of the period.
+     - low
+     - The README states what was run at 85 C and the reset pulse at each
+       corner.
+     - ``tune`` prints reset_ns at every corner
+   * - L8
+     - One loop run took 20 to 40 minutes of a core, and CI 41 minutes.
+     - high
+     - Compact shared flops (720 to 620 MOSFETs), KLU, and a loop record
+       that ends 5.4 us after CLK_READY.
+     - CI wall time and bench times in the closing records; ``ci_time`` in
+       signoff/pending while over the aim
+   * - L9
+     - CLK is high for 6.9 ns of 62.5 ns at tt.
+     - note
+     - No limit applies; the high time is stated at each corner.
+     - ``gate`` prints high_ref

@@ -68,5 +68,76 @@ if {[catch {crossover [loop_gain [sweep tiny] 10e-6 30e6 4 250e-9]}]} {
     incr failed
 }
 
+# ---------------------------------------------------------------- log parsing
+# The bench's fail exits, so here it raises an error that a case can catch.
+proc fail {message} { error $message }
+
+# The case must fail with a message that matches the pattern
+proc refused {name pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        puts "FAIL $name: accepted"
+        incr ::failed
+    } elseif {![regexp $pattern $message]} {
+        puts "FAIL $name: $message"
+        incr ::failed
+    } else {
+        puts "ok   $name"
+        incr ::passed
+    }
+}
+
+# Logs as ngspice writes them for pm_kvco and pm_icp
+proc kvco_log {first last} {
+    return [join [list "No. of Data Rows : 14003" "  Measurements for Transient Analysis" "" \
+        "t_first             =   $first" "t_last              =   $last" \
+        "Total analysis time (seconds) = 21.4"] \n]
+}
+proc icp_log {up down} {
+    return [join [list "  Measurements for Transient Analysis" "" \
+        "i_up                =  $up from=  6.000000e-07 to=  8.000000e-07" \
+        "i_down              =  $down from=  1.200000e-06 to=  1.400000e-06"] \n]
+}
+
+# The case must give the wanted value, and an error is a failure
+proc known {name script want tolerance} {
+    if {[catch {uplevel 1 $script} got]} {
+        puts "FAIL $name: $got"
+        incr ::failed
+    } else {
+        check $name $got $want $tolerance
+    }
+}
+
+# Eight periods in 512 ns
+known "kvco log frequency" {
+    edge_frequency [read_values [kvco_log 4.000000e-07 9.120000e-07]] kvco
+} 15.625 1e-9
+
+known "pump up current" {
+    lindex [pump_currents [read_values [icp_log 1.000000e-05 -1.030000e-05]] icp] 0
+} 1.0e-5 1e-12
+known "pump down current" {
+    lindex [pump_currents [read_values [icp_log 1.000000e-05 -1.030000e-05]] icp] 1
+} 1.03e-5 1e-12
+
+refused "swapped edges fail" {out of order} {
+    edge_frequency [read_values [kvco_log 9.120000e-07 4.000000e-07]] kvco
+}
+refused "missing edge fails" {printed no t_last} {
+    edge_frequency [read_values [kvco_log 4.000000e-07 failed]] kvco
+}
+refused "swapped pump signs fail" {wrong sign} {
+    pump_currents [read_values [icp_log -1.000000e-05 1.030000e-05]] icp
+}
+refused "positive down current fails" {wrong sign} {
+    pump_currents [read_values [icp_log 1.000000e-05 1.030000e-05]] icp
+}
+refused "missing down current fails" {printed no i_down} {
+    pump_currents [read_values [regsub -line {^i_down.*$} [icp_log 1.000000e-05 -1.030000e-05] {}]] icp
+}
+refused "garbled up current fails" {printed no i_up} {
+    pump_currents [read_values [icp_log nan -1.030000e-05]] icp
+}
+
 puts "pm: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

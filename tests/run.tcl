@@ -3,7 +3,9 @@
 # run.tcl    run the measurement cases against their expected figures
 # ----------------------------------------------------------------------------
 # Each case in tests/cases names its figures in "* expect NAME VALUE TOLERANCE"
-# lines, or says "* expect failure" where ngspice must report an error.
+# lines, or says "* expect failure" where ngspice must report an error. A
+# failing case may add "* expect absent NAME" for a figure it must not print,
+# and its NAME VALUE lines hold the last values printed before the failure.
 
 set here [file dirname [file normalize [info script]]]
 set passed 0
@@ -11,17 +13,20 @@ set failed 0
 
 proc expectations {path} {
     set wanted {}
+    set absent {}
     set fails 0
     set handle [open $path]
     foreach line [split [read $handle] \n] {
         if {[regexp {^\*\s+expect\s+failure} $line]} {
             set fails 1
+        } elseif {[regexp {^\*\s+expect\s+absent\s+(\w+)\s*$} $line -> name]} {
+            lappend absent $name
         } elseif {[regexp {^\*\s+expect\s+(\w+)\s+(\S+)\s+(\S+)} $line -> name value tolerance]} {
             lappend wanted $name $value $tolerance
         }
     }
     close $handle
-    return [list $fails $wanted]
+    return [list $fails $wanted $absent]
 }
 
 proc figures {text} {
@@ -36,7 +41,7 @@ proc figures {text} {
 
 foreach path [lsort [glob -directory [file join $here cases] *.sp]] {
     set name [file rootname [file tail $path]]
-    lassign [expectations $path] must_fail wanted
+    lassign [expectations $path] must_fail wanted absent
     if {!$must_fail && [llength $wanted] == 0} {
         puts "FAIL $name: the case states no expectation"
         incr failed
@@ -50,14 +55,19 @@ foreach path [lsort [glob -directory [file join $here cases] *.sp]] {
     set problems {}
     if {$must_fail} {
         if {!$troubled} { lappend problems "ngspice reported no error" }
-    } else {
-        if {$troubled} { lappend problems "ngspice reported an error" }
-        foreach {figure value tolerance} $wanted {
-            if {![dict exists $values $figure]} {
-                lappend problems "$figure not printed"
-            } elseif {abs([dict get $values $figure] - $value) > $tolerance} {
-                lappend problems "$figure = [dict get $values $figure], expected $value within $tolerance"
+        foreach figure $absent {
+            if {[dict exists $values $figure]} {
+                lappend problems "$figure = [dict get $values $figure] printed"
             }
+        }
+    } elseif {$troubled} {
+        lappend problems "ngspice reported an error"
+    }
+    foreach {figure value tolerance} $wanted {
+        if {![dict exists $values $figure]} {
+            lappend problems "$figure not printed"
+        } elseif {abs([dict get $values $figure] - $value) > $tolerance} {
+            lappend problems "$figure = [dict get $values $figure], expected $value within $tolerance"
         }
     }
 
