@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 
 SIGNOFF ?= signoff
-# Twice the cores, so that the long loop and wake runs all start at once
-JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
+# One run a core: the loop and wake runs are long, and sharing cores only
+# stretches them
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build layout sim check test lock clean fidelity en-phase crossed

@@ -78,18 +78,27 @@ let settle_tolerance = 0.01
 .include measure_settle.inc
 
 * ---------------------------------------------------------------- figures
-* The release is RUN's last rising edge in the record
+* The release is RUN's last rising edge in the record. At power-up the
+* start-up time counts from the end of the ramp, and an IB that has settled
+* before the supply arrives counts as zero. CLK_READY is low for the whole
+* record, because the lock detector is reset until RUN rises.
 .control
 meas tran t_run when v(xdut.run)=$&half rise=last
 let release_gap_ns = 1e9*(t_run - settle_time)
 print release_gap_ns
+
 if ramp_s eq 0
-  meas tran t_en when v(en)=$&half rise=1
-  let startup_ns = 1e9*(settle_time - t_en)
-  print startup_ns
+  meas tran t_on when v(en)=$&half rise=1
 else
-  meas tran clk_powerup_v max v(clk)
-  print clk_powerup_v
+  let t_on = ramp_s
 end
+let startup_ns = 1e9*(settle_time - t_on)
+if startup_ns lt 0
+  let startup_ns = 0
+end
+print startup_ns
+
+meas tran clk_powerup_v max v(clk)
+print clk_powerup_v
 .endc
 .end

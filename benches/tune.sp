@@ -12,7 +12,7 @@ tune: saw and bias, VCTRL stepped, control voltage at 16 MHz
 vdd   vdd   0  {vdd}
 vddl  vddl  0  {vdd}
 vpd   pd    0  pwl(0 {vdd} 5n {vdd} 5.2n 0)
-vhold hold  0  pwl(0 {vdd} 160n {vdd} 160.2n 0)
+vhold hold  0  pwl(0 {vdd} 140n {vdd} 140.2n 0)
 
 * ---------------------------------------------------------------- device under test
 xbias vdd 0 pd ib_saw ib_cp ib_lpf bias_ok dubramp_bias

@@ -43,3 +43,43 @@ clean clone.
        edge, which ngspice's truncation test accepted because the charge on
        a latch node is below its default chgtol of 1e-14 C. Attempt 2 below
        addresses that cause.
+
+2 Tuning under mismatch on the drawn core
+=========================================
+
+The row tuning_mismatch (30 samples at slow, 0.45 to 1.05 V) was met on the
+schematics, 0.840 to 0.974 V. On the extracted core some samples give two
+OSC pulses a ramp cycle, because the comparator's output CMPB returns high
+only after the reset timer has released the pulse latch's set input, and
+the search then fails in that sample. Every figure here is from
+``signoff sim`` of the tune bench at slow with 30 samples, on a scratch copy
+of the configuration with the saw's layout key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Ramp MIM reduced from 22.6 to 21.2 um a side, so the drawn RAMP
+       wiring (47 fF) leaves the tt lock voltage at the schematic's; the
+       comparator's devices regrouped so that o1, o2, vbc, cmp and CMPB
+       carry 8 to 16 fF less wiring.
+     - Five of 30 samples stopped the search or read up to 22 MHz; one,
+       rerun with its waveforms, kept CMPB low for 14.3 ns after a trip,
+       1.2 ns past the fall of the timer's done.
+   * - 2
+     - The devices on o1 placed together at the n-p boundary of the
+       comparator row, which cut o1's wiring from 11.2 to 8.7 fF.
+     - 29 of 30 samples from 0.883 to 0.983 V; sample 22 still gave two
+       pulses a cycle at 0.85 V, so the row prints no value. The nominal
+       extracted core gives 0.8355, 0.9195 and 0.7515 V at tt, slow and
+       fast.
+
+The next attempt is in the circuit, not the layout: the reset timer stays
+enabled, so done stays high and the pulse latch cannot set again, until
+CMPB has returned high (the timer's enable taken from RSTB and CMPB
+together). The reset pulse itself, and so the period, is unchanged where
+the comparator recovers in time.

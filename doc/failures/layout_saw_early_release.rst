@@ -25,8 +25,14 @@ Cause
    90 ns, and no burst was seen.
 
 Fix
-   HOLD falls at 160 ns in the tuning bench. The search at slow then read
-   12.2 to 16.6 MHz over its five runs, rising with VCTRL, and found 16 MHz
-   at 0.933 V. Release at 200 ns gave the same value at slow, but at fast
-   the fifth edge of the third run then fell after the end of its transient,
-   whose length is set from the previous run's frequency.
+   HOLD falls at 140 ns in the tuning bench. The search at slow then read
+   12.4 to 16.7 MHz over its five runs, rising with VCTRL, and found 16 MHz
+   at 0.920 V, as it did with release at 160 ns. A later release is not
+   possible with the search as it stands, because each run's transient
+   lasts 120 ns plus eight periods at the previous run's frequency. With
+   release at 160 ns the fifth rising edge of the schematic's third run at
+   fast fell after the end of its transient, and at 140 ns it falls 9 ns
+   before. In the slowest mismatch samples seen, the comparator stayed
+   tripped until 149 ns, so a release at 140 ns can add one early pulse.
+   The search starts measuring at the second rising edge, so a single
+   early pulse does not enter the period.
