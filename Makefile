@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 
 SIGNOFF ?= signoff
-# One run a core: the loop and wake runs are long, and sharing cores only
-# stretches them
-JOBS    ?= $(shell nproc)
+# Twice the cores, so that every long loop and wake run starts at once. With
+# one run a core the loop at 1.4 V started only after the first loop had
+# ended, and CI took the length of two loop runs.
+JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build layout sim check test lock clean fidelity en-phase crossed

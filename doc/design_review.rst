@@ -179,7 +179,7 @@ the fix the design now carries and the run that covers each.
        shared by div4, pfd, ctrl and clkout, in place of ten six-NAND3 flops.
      - ``loop`` at every corner, ``wake`` at every corner (85 C);
        ``make fidelity`` reruns them with chgtol a decade lower and lists
-       flop edges with no cause (doc/fidelity.rst)
+       flop edges with no cause; it has not been run yet (pending)
    * - L2
      - The wake bench measured CLK_READY only after the second enable, so at
        tt and fast its figures described a loop that never locked, and its
@@ -211,7 +211,8 @@ the fix the design now carries and the run that covers each.
      - medium
      - The enable phase is swept over one reference period at slow and 85 C,
        and the wake bench runs the worst phase.
-     - ``make en-phase`` (doc/en_phase.rst), ``wake`` (wake_lock)
+     - ``make en-phase`` (doc/en_phase.rst: at most 6.76 cycles measured,
+       6.89 bounded), ``wake`` at 62 ns (wake_lock)
    * - L6
      - The sleep current was measured from power-up with EN low, so no latch
        passed through a run and a sleep entry.
@@ -231,8 +232,10 @@ the fix the design now carries and the run that covers each.
    * - L8
      - One loop run took 20 to 40 minutes of a core, and CI 41 minutes.
      - high
-     - Compact shared flops (720 to 620 MOSFETs), KLU, and a loop record
-       that ends 5.4 us after CLK_READY.
+     - Compact shared flops (26 devices in place of 36, and the circuit's
+       equations from 4080 to 3510), KLU, and a loop record that ends
+       7.15 us after CLK_READY. A 2 us record of the loop at fast ran 1.4
+       times faster in the device load with the new flops.
      - CI wall time and bench times in the closing records; ``ci_time`` in
        signoff/pending while over the aim
    * - L9

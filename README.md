@@ -8,8 +8,9 @@ centre frequency and the loop bandwidth move only with the passive corners.
 Asleep, every branch is cut and the filter's charge is held behind the pump's
 isolated legs. On enable the ramp and the divider restart together on a
 reference edge, so the loop wakes in phase at its old frequency and only has
-to prove lock before CLK_READY releases the clock. It runs from 1.5 to 1.95 V
-and -40 to 85 C, with no trim.
+to prove lock before CLK_READY releases the clock. It is designed for 1.5 to
+1.95 V and -40 to 85 C, with no trim; section 2 lists what has been
+simulated where.
 
 ## 1 Block diagram
 
@@ -44,48 +45,80 @@ The macro has six pins, listed in the following table.
 
 ## 2 Results
 
-Every figure below is on the schematics, since no block is drawn yet. The
-figures come from `bash .ci/run` on a clean clone of this tree, which ran
-`signoff run -j 16 signoff/dubramp.toml` and ended in SIGNOFF OPEN after 41
-minutes. Rows that are not met stand in `signoff/pending`.
+The saw core is drawn (layout/saw.tcl) and every bench of
+`signoff/dubramp.toml` simulates its extracted netlist; the other blocks are
+schematics with junction areas and estimated wire loads. Figures marked CI
+come from `bash .ci/run` on a clean clone of commit 53a9db8, started with
+`signoff run -j 8`; its loop at 1.4 V and some short benches had not ended
+when this table was written, so those cells name the `signoff sim` run that
+made them instead. Rows that are not met stand in `signoff/pending`, with
+their reasons.
 
-The following table gives each row of the specification and the project's own
-rows, with the bench that measured it. A dash means the run printed no value.
+The following table gives each row of the specification and the project's
+own rows, with the bench that measured it. The wake and sleep rows, and the
+whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
-| Locked frequency error, 20 reference cycles | 0.3 % | 0.0002 | 0.0002 | - (pending) | loop |
-| Enable to CLK_READY, filter discharged | 40 cycles | 18.4 | 27.4 | 47.4, run void (pending) | loop |
-| Cycle-to-cycle period spread | 1.5 % | 0.08 | 0.11 | - (pending) | loop |
-| Running current, 1.8 V, 27 C | 300 uA | 137.0 | | | loop |
-| Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | - (pending) | 6.6 | - (pending) | wake |
-| Runt pulses across sleep and wake, 85 C | 0 | - (pending) | 0 | - (pending) | wake |
-| Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0019 | | | sleep |
-| VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.840 to 0.974 | | tune |
-| Phase margin with the sampling delay | 45 deg min | 57.2 | 61.1 | 51.5 | pm |
-| Reference settled within 1% | 100 ns | 28.8 | 46.8 | 86.9 | bias |
+| Locked frequency error, 20 reference cycles | 0.3 % | 0.0044 (CI) | 0.022 (f) | 0.0038 (f) | loop |
+| Enable to CLK_READY, filter discharged | 40 cycles | 20.4 (CI) | 26.4 (f) | 31.4 (f) | loop |
+| Cycle-to-cycle period spread | 1.5 % | 0.43 (CI) | 0.72 (f) | 0.30 (f) | loop |
+| Running current, 1.8 V, 27 C | 300 uA | 161.3 (CI) | | | loop |
+| Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | (g) | (g) | (g) | wake |
+| Runt pulses across sleep and wake, 85 C | 0 | (g) | (g) | (g) | wake |
+| Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0053 (CI) | | | sleep |
+| VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.883 to 0.983, one sample double-resets (CI, pending) | | tune |
+| Phase margin with the sampling delay | 45 deg min | 57.2 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
+| Reference settled within 1 % | 100 ns | 72.4 (CI) | 144.5 (CI, pending) | 49.4 (CI) | bias |
 | Model lock time against transistors | 10 % | not built | | | model |
 | Lock detector bench, reset test, flow | 0 | not built | | | lockdet_* |
-| Lock at 1.4 V (stretch) | 0.3 % | | 0.0004 | | loop |
-| VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 | droop |
+| Lock at 1.4 V (stretch) | 0.3 % | | (g) | | loop |
+| VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
 | Noise jitter, .noise estimate (stretch) | reported | not built | | | jitter |
-| RUN after the reference settles at power-up (own) | 0 ns min | 396 | 631 | 364 | bias |
-| CLK at power-up before CLK_READY (own) | 0.2 V | 0.050 | 0.051 | 0.049 | bias |
-| Runts with CLK_READY at OSC edges (own) | 0 | 0 | 0 | 0 | gate |
-| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.843 | 0.892 | 0.775 | tune |
+| RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 379 (CI) | 557 (CI) | 401 (CI) | bias |
+| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (a) | 0.087 (b) | bias |
+| Runts with CLK_READY at OSC edges (own) | 0 | 0 (c) | | | gate |
+| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.836 (d) | 0.920 (d) | 0.752 (d) | tune |
+| Pump up and down match, 30 samples (own) | 3 % | 5.7 (e) | 7.7 (e) | 4.8 (e) | match |
+| Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.32 (e) | 7.30 (e) | 3.05 (e) | match |
 
-The loop locks at tt and slow from a discharged filter. At 85 C the lock
-detector never releases CLK_READY at tt and fast, although the control voltage
-settles and holds, and the fast loop loses CLK edges late in its run. These
-misses and their attempts are recorded in `doc/attempts.rst`.
+(a) `signoff sim signoff/dubramp.toml bias --corner slow` on commit 53a9db8's
+circuits. (b) The same at fast, with a later bias block that differs from the
+committed one in its cascode bias and a core check. (c) `signoff sim ... gate
+--corner tt` on the shared flop. (d) `signoff run signoff/dubramp_saw.toml`,
+row saw_tuning, on the extracted core, which ended in SIGNOFF PASS with DRC
+and LVS clean, an area of 9785 um2 and 546 fF of wiring. (e) `signoff sim ...
+match --samples 30` over the three corners, worst sample, on the circuits of
+06:21 this day. (f) `signoff sim ... loop` on the schematics, before the
+saw was drawn, with the locked window 0.25 us (slow) or 1.9 us (fast) after
+CLK_READY. (g) Not ended when this was written; the CI run's own verdict is
+the figure, and signoff/pending lists only rows known to miss.
+
+The transistor-dependent part of the period is the reset pulse, which the
+tune bench prints as reset_ns, against a 62.5 ns period. On the schematics
+it was 6.9 ns at tt and 9.0 ns at slow with 85 C in this tree's
+`signoff sim ... tune` runs, and 9.5 ns at slow and 5.2 ns at fast in the
+first landing's.
+
+The EN phase sweep (`make en-phase`, doc/en_phase.rst) gave at most 6.76
+cycles from EN to CLK_READY at slow and 85 C, with no runt pulse.
 
 ## 3 Commands
 
 `make sim` runs the whole loop at the typical corner from a discharged filter
-and prints its lock. `make test` runs everything CI runs: the measurement
-tests in `tests/`, then `signoff run` on every configuration in `signoff/`,
-and it prints `signoff/pending`. `.ci/run` installs what is missing and calls
-`make test`.
+and prints its lock. `make test` runs everything CI runs: it draws the saw
+core in Magic, runs the measurement tests in `tests/`, then `signoff run` on
+every configuration in `signoff/`, and it prints `signoff/pending`. `.ci/run`
+installs what is missing and calls `make test`.
+
+Longer design runs stay out of CI, and their results are recorded in `doc/`.
+
+| Target | What it runs |
+|--------|--------------|
+| `make en-phase` | enable from sleep at ten phases of the reference, slow and 85 C (doc/en_phase.rst) |
+| `make fidelity` | loop at every corner and wake at fast with chgtol a decade lower, and a search for flop edges with no cause |
+| `make crossed` | each block's shortest bench at the crossings of the ranges in `sweeps/crossed.toml` |
+| `make doc/layout_saw.png` | the picture of the drawn core |
 
 The project needs these tools of the machine image, which no package registry
 serves:
@@ -95,15 +128,18 @@ serves:
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 with d_cosim | every bench |
 | Icarus Verilog 13 | the lock detector inside the transistor benches |
-| SKY130A under `PDK_ROOT` | device models and the clkbuf_4 loads |
+| Magic 8.3 | the drawn saw core, from the kit's device generators |
+| SKY130A under `PDK_ROOT` | device models, device generators and the clkbuf_4 loads |
 
 ## 4 Files
 
 | Folder | Contents |
 |--------|----------|
-| circuits | one SPICE subcircuit a block, and `dubramp.spice`, the top that benches include |
+| circuits | one SPICE subcircuit a block, `gates.spice` with the shared gates and flop, and `dubramp.spice`, the top that benches include |
+| layout | `saw.tcl`, the Magic script of the saw core, and `plot.py`, which draws its picture |
 | rtl | `dubramp_lockdet.sv`, the lock detector |
-| benches | the ngspice decks, the phase-margin command bench and the d_cosim wrapper |
-| signoff | the configuration, the copy of the locked limits, and `pending` |
-| doc | the design review table and the design failure notes |
-| tests | measurement cases with known answers |
+| benches | the ngspice decks, their measurement includes, the phase-margin command bench and the d_cosim wrapper |
+| signoff | the configurations of the macro and of the drawn saw, the copy of the locked limits, and `pending` |
+| sweeps | the crossed corners of `make crossed` |
+| doc | the design review table, the enable-phase sweep, the attempts at missed limits, the design failure notes and the layout picture |
+| tests | measurement cases with known answers, and the planted faults |
