@@ -64,8 +64,8 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 | Enable to CLK_READY, filter discharged | 40 cycles | 20.4 (CI) | 27.4 (CI) | 32.4 (CI) | loop |
 | Cycle-to-cycle period spread | 1.5 % | 0.43 (CI) | 0.12 (CI) | 0.26 (CI) | loop |
 | Running current, 1.8 V, 27 C | 300 uA | 161.3 (CI) | | | loop |
-| Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | (g) | 6.76 (CI) | (g) | wake |
-| Runt pulses across sleep and wake, 85 C | 0 | (g) | 0 (CI) | (g) | wake |
+| Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | 5.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
+| Runt pulses across sleep and wake, 85 C | 0 | 0 (CI) | 0 (CI) | 0 (CI) | wake |
 | Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0053 (CI) | | | sleep |
 | VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.883 to 0.983, one sample double-resets (CI, pending) | | tune |
 | Phase margin with the sampling delay | 45 deg min | 57.2 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
@@ -100,10 +100,11 @@ first landing's.
 
 The EN phase sweep (`make en-phase`, doc/en_phase.rst) gave at most 6.76
 cycles from EN to CLK_READY at slow and 85 C, with no runt pulse. In the CI
-run's wake bench at slow and 85 C the loop first locked after 30.4 cycles,
-VCTRL moved 3.0 mV between 5 ns before and 1 us after the sleep entry (the
-filter's own settling after the last pump pulse), 0.002 mV over the 50 us
-asleep and -0.49 mV at the wake, and the macro drew 0.0020 uA asleep.
+run's wake bench at 85 C the loop first locked after 17.4, 30.4 and 32.4
+cycles at tt, slow and fast. VCTRL moved 3.0 to 3.2 mV between 5 ns before
+and 1 us after the sleep entry, 0.002 mV over the 50 us asleep at slow, and
+-0.21, -0.49 and -0.13 mV at the wake. The macro drew 0.0044, 0.0020 and
+0.016 uA asleep.
 
 ## 3 Commands
 
