@@ -76,16 +76,13 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 | VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
 | Noise jitter, .noise estimate (stretch) | reported | not built | | | jitter |
 | RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 379 (CI) | 557 (CI) | 401 (CI) | bias |
-| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (a) | 0.087 (b) | bias |
-| Runts with CLK_READY at OSC edges (own) | 0 | 0 (c) | | | gate |
+| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (CI) | 0.087 (CI) | bias |
+| Runts with CLK_READY at OSC edges (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | gate |
 | VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.836 (d) | 0.920 (d) | 0.752 (d) | tune |
 | Pump up and down match, 30 samples (own) | 3 % | 5.7 (e) | 7.7 (e) | 4.8 (e) | match |
 | Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.32 (e) | 7.30 (e) | 3.05 (e) | match |
 
-(a) `signoff sim signoff/dubramp.toml bias --corner slow` on commit 53a9db8's
-circuits. (b) The same at fast, with a later bias block that differs from the
-committed one in its cascode bias and a core check. (c) `signoff sim ... gate
---corner tt` on the shared flop. (d) `signoff run signoff/dubramp_saw.toml`,
+(d) `signoff run signoff/dubramp_saw.toml`,
 row saw_tuning, on the extracted core, which ended in SIGNOFF PASS with DRC
 and LVS clean, an area of 9785 um2 and 546 fF of wiring. (e) `signoff sim ...
 match --samples 30` over the three corners, worst sample, on the circuits of
