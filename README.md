@@ -72,21 +72,21 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 | Reference settled within 1 % | 100 ns | 72.4 (CI) | 144.5 (CI, pending) | 49.4 (CI) | bias |
 | Model lock time against transistors | 10 % | not built | | | model |
 | Lock detector bench, reset test, flow | 0 | not built | | | lockdet_* |
-| Lock at 1.4 V (stretch) | 0.3 % | | (g) | | loop |
+| Lock at 1.4 V (stretch) | 0.3 % | | (c) | | loop |
 | VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
 | Noise jitter, .noise estimate (stretch) | reported | not built | | | jitter |
 | RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 379 (CI) | 557 (CI) | 401 (CI) | bias |
 | CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (CI) | 0.087 (CI) | bias |
 | Runts with CLK_READY at OSC edges (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | gate |
-| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.836 (d) | 0.920 (d) | 0.752 (d) | tune |
-| Pump up and down match, 30 samples (own) | 3 % | 5.7 (e) | 7.7 (e) | 4.8 (e) | match |
-| Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.32 (e) | 7.30 (e) | 3.05 (e) | match |
+| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.836 (a) | 0.920 (a) | 0.752 (a) | tune |
+| Pump up and down match, 30 samples (own) | 3 % | 5.7 (b) | 7.7 (b) | 4.8 (b) | match |
+| Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.32 (b) | 7.30 (b) | 3.05 (b) | match |
 
-(d) `signoff run signoff/dubramp_saw.toml`,
+(a) `signoff run signoff/dubramp_saw.toml`,
 row saw_tuning, on the extracted core, which ended in SIGNOFF PASS with DRC
-and LVS clean, an area of 9785 um2 and 546 fF of wiring. (e) `signoff sim ...
+and LVS clean, an area of 9785 um2 and 546 fF of wiring. (b) `signoff sim ...
 match --samples 30` over the three corners, worst sample, on the circuits of
-06:21 this day. (g) Not ended when this was written; the CI run's own verdict is
+06:21 this day. (c) Not ended when this was written; the CI run's own verdict is
 the figure, and signoff/pending lists only rows known to miss.
 
 The transistor-dependent part of the period is the reset pulse, which the
