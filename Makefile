@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout sim check test lock clean fidelity en-phase crossed
+.PHONY: all build layout sim check test lock clean fidelity fidelity-loop fidelity-wake en-phase crossed slow-ramp
 
 all: build
 
@@ -54,20 +54,29 @@ FLOP_CAUSES = 'v(xdut.up):v(xdut.refi),v(xdut.xpfd.resetn)' \
               'v(xdut.xdiv.q1):v(xdut.xdiv.clock),v(xdut.run)' \
               'v(xdut.slip):v(xdut.xpfd.refsample),v(xdut.xpfd.fbsample),v(xdut.run)'
 
-fidelity: build
-	mkdir -p $(FIDELITY)
-	sed -e 's/chgtol=1e-15/chgtol=1e-16/' \
-	    -e 's/^options = .*/&\ninit    = ["set fidelity_raw"]/' \
-	    signoff/dubramp.toml > $(FIDELITY)/dubramp.toml
-	grep -q 'chgtol=1e-16' $(FIDELITY)/dubramp.toml
-	$(SIGNOFF) sim -j 4 --samples 0 --out $(FIDELITY)/loop $(FIDELITY)/dubramp.toml loop > $(FIDELITY)/loop.log 2>&1; \
-	  status=$$?; cat $(FIDELITY)/loop.log; exit $$status
-	$(SIGNOFF) sim --out $(FIDELITY)/wake $(FIDELITY)/dubramp.toml wake --corner fast > $(FIDELITY)/wake.log 2>&1; \
-	  status=$$?; cat $(FIDELITY)/wake.log; exit $$status
+fidelity: fidelity-loop fidelity-wake
 	status=0; for raw in $(FIDELITY)/*/spec/*/*/fidelity.raw; do \
 	  echo "== $$raw"; vdd=$$(sed -n 's/^.param vdd=//p' $$(dirname $$raw)/run.sp | head -n 1); \
 	  python3 $(EDGES) $$raw $$vdd $(FLOP_CAUSES) || status=1; \
 	done; exit $$status
+
+# The loop and wake runs start at once under make -j 2
+fidelity-loop fidelity-wake: $(FIDELITY)/dubramp.toml
+
+$(FIDELITY)/dubramp.toml: signoff/dubramp.toml build
+	mkdir -p $(FIDELITY)
+	sed -e 's/chgtol=1e-15/chgtol=1e-16/' \
+	    -e 's/^options = .*/&\ninit    = ["set fidelity_raw"]/' \
+	    signoff/dubramp.toml > $@
+	grep -q 'chgtol=1e-16' $@
+
+fidelity-loop:
+	$(SIGNOFF) sim -j 4 --samples 0 --out $(FIDELITY)/loop $(FIDELITY)/dubramp.toml loop > $(FIDELITY)/loop.log 2>&1; \
+	  status=$$?; cat $(FIDELITY)/loop.log; exit $$status
+
+fidelity-wake:
+	$(SIGNOFF) sim --samples 0 --out $(FIDELITY)/wake $(FIDELITY)/dubramp.toml wake --corner fast > $(FIDELITY)/wake.log 2>&1; \
+	  status=$$?; cat $(FIDELITY)/wake.log; exit $$status
 
 # Enable from sleep at slow and 85 C with EN rising at ten phases of the
 # reference period, two of them within 0.5 ns of each reference edge (EN
@@ -79,6 +88,19 @@ en-phase: build
 	$(SIGNOFF) sim -j 5 --out build/en_phase signoff/dubramp.toml wake_phase --corner slow \
 	  --at temp=85 --at en_phase=$(EN_PHASES) > build/en_phase.log 2>&1; \
 	  status=$$?; cat build/en_phase.log; exit $$status
+
+# Power-up on slow supply ramps with EN high, from both states of the release
+# flops: 20 us at every corner, and 100 us at slow, where the supply detector
+# trips closest to the reference's knee. The whole loop runs from RUN to the
+# end of the ramp, which makes the 100 us ramp too long for CI at tt and fast.
+slow-ramp: build
+	mkdir -p build
+	$(SIGNOFF) sim -j 3 --samples 0 --out build/slow_ramp signoff/dubramp.toml bias \
+	  --at ramp=2e-5 --at state=0,1 > build/slow_ramp.log 2>&1; \
+	  status=$$?; cat build/slow_ramp.log; \
+	$(SIGNOFF) sim -j 2 --samples 0 --out build/slow_ramp_100u signoff/dubramp.toml bias \
+	  --corner slow --at ramp=1e-4 --at state=0,1 > build/slow_ramp_100u.log 2>&1 || status=1; \
+	  cat build/slow_ramp_100u.log; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges in sweeps/
 CROSSED_CORNERS = ff_hot_low ss_rc_low ff_rc_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high

@@ -57,7 +57,7 @@ cwire  clk 0 20f
 * ---------------------------------------------------------------- analysis
 * IB is the drain current of the bias block's output device for the saw.
 * The step limit grows on the 100 us ramp, where REF's edges set the steps.
-.save v(en) v(clk) v(xdut.run) @m.xdut.xbias.xpsaw.msky130_fd_pr__pfet_01v8[id]
+.save v(en) v(clk) v(clk_ready) v(xdut.run) @m.xdut.xbias.xpsaw.msky130_fd_pr__pfet_01v8[id]
 .tran 0.1n {sup_rise + 1.5u} 0 {max(5n, ramp/5000)} uic
 
 * ---------------------------------------------------------------- record
@@ -78,27 +78,31 @@ let settle_tolerance = 0.01
 .include measure_settle.inc
 
 * ---------------------------------------------------------------- figures
-* The release is RUN's last rising edge in the record. At power-up the
-* start-up time counts from the end of the ramp, and an IB that has settled
-* before the supply arrives counts as zero. CLK_READY is low for the whole
-* record, because the lock detector is reset until RUN rises.
+* The release is RUN's first rise, so a RUN pulse that the release logic
+* clears again still counts. At power-up the start-up time counts from the
+* end of the ramp, and an IB that has settled before the supply arrives
+* counts as zero. CLK is judged at power-up only, and only while CLK_READY
+* is low: on a slow ramp the loop can lock before the record ends.
 .control
-meas tran t_run when v(xdut.run)=$&half rise=last
+meas tran t_run when v(xdut.run)=$&half rise=1
 let release_gap_ns = 1e9*(t_run - settle_time)
 print release_gap_ns
+
+let ib_ua = 1e6*settle_final
+print ib_ua
 
 if ramp_s eq 0
   meas tran t_on when v(en)=$&half rise=1
 else
   let t_on = ramp_s
+  let clk_before_ready = v(clk)*(v(clk_ready) lt $&half)
+  meas tran clk_powerup_v max clk_before_ready
+  print clk_powerup_v
 end
 let startup_ns = 1e9*(settle_time - t_on)
 if startup_ns lt 0
   let startup_ns = 0
 end
 print startup_ns
-
-meas tran clk_powerup_v max v(clk)
-print clk_powerup_v
 .endc
 .end

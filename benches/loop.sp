@@ -42,13 +42,17 @@ cwire  clk 0 20f
 * ---------------------------------------------------------------- run to lock
 * The record ends 7.15 us after CLK_READY rises, which holds the 20 locked
 * reference cycles that are measured. A loop that never locks runs to the
-* stop time, and its failed measures void the run.
+* stop time, and its failed measures void the run. A macro whose supply
+* detector never passes keeps RUN low, and its record ends at 4 us.
 stop when time > 0.5u when v(clk_ready) > 0.6
+stop when time > 4u when v(xdut.run) < 0.3
 run
 delete all
-let t_hold = time[length(time)-1] + 7.15e-6
-stop when time > $&t_hold
-resume
+if v(xdut.run)[length(time)-1] gt 0.3
+  let t_hold = time[length(time)-1] + 7.15e-6
+  stop when time > $&t_hold
+  resume
+end
 if $?fidelity_raw
   write fidelity.raw
 end

@@ -54,40 +54,23 @@ cw_ok   bias_ok 0 5f
 
 .control
 run
-let half = 0.5*mean(v(vdd))
 
-* ---------------------------------------------------------------- pump currents
-* Each leg alone, from 50 ns after its switch turns on
-meas tran i_up   avg i(vctl) from=250n to=340n
-meas tran i_down avg i(vctl) from=500n to=590n
-let icp_up_ua       = 1e6*i_up
-let icp_down_ua     = -1e6*i_down
-let cp_mismatch_pct = 200*abs(i_up + i_down)/(i_up - i_down)
+* ---------------------------------------------------------------- vectors and windows
+let match_supply      = v(vdd)
+let match_current     = i(vctl)
+let match_up          = v(up)
+let match_down        = v(dn)
+let match_ref         = v(refi)
+let match_fb          = v(fb)
+let match_ref_delayed = v(xpfd.refsample)
+let match_fb_delayed  = v(xpfd.fbsample)
 
-* ---------------------------------------------------------------- reset pulse
-meas tran up_on  when v(up)=$&half rise=1 td=650n
-meas tran dn_on  when v(dn)=$&half rise=1 td=650n
-meas tran up_off when v(up)=$&half fall=1 td=650n
-meas tran dn_off when v(dn)=$&half fall=1 td=650n
-let both_on  = up_on*(up_on ge dn_on) + dn_on*(dn_on gt up_on)
-let both_off = up_off*(up_off le dn_off) + dn_off*(dn_off lt up_off)
-let reset_ns = 1e9*(both_off - both_on)
-
-* ---------------------------------------------------------------- window delay
-* REFI and FB to the clocks of their window flops, the shorter one
-meas tran w_ref trig v(refi) val=$&half rise=1 td=650n targ v(xpfd.refsample) val=$&half rise=1 td=650n
-meas tran w_fb  trig v(fb)   val=$&half rise=1 td=650n targ v(xpfd.fbsample)  val=$&half rise=1 td=650n
-let window_ns        = 1e9*(w_ref*(w_ref le w_fb) + w_fb*(w_fb lt w_ref))
-let window_margin_ns = window_ns - reset_ns
-
-* ---------------------------------------------------------------- sample slack
-* From the fall of UP and DN to the clocks that sample them, the shorter one
-meas tran ref_sample when v(xpfd.refsample)=$&half rise=1 td=650n
-meas tran fb_sample  when v(xpfd.fbsample)=$&half  rise=1 td=650n
-let up_slack        = ref_sample - up_off
-let dn_slack        = fb_sample - dn_off
-let sample_slack_ns = 1e9*(up_slack*(up_slack le dn_slack) + dn_slack*(dn_slack lt up_slack))
-
-print icp_up_ua icp_down_ua cp_mismatch_pct reset_ns window_ns window_margin_ns sample_slack_ns
+* Each leg alone from 50 ns after its switch turns on, then the edges at 700 ns
+let match_up_from    = 250e-9
+let match_up_to      = 340e-9
+let match_down_from  = 500e-9
+let match_down_to    = 590e-9
+let match_edges_from = 650e-9
 .endc
+.include measure_match.inc
 .end

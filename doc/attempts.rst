@@ -83,3 +83,35 @@ enabled, so done stays high and the pulse latch cannot set again, until
 CMPB has returned high (the timer's enable taken from RSTB and CMPB
 together). The reset pulse itself, and so the period, is unchanged where
 the comparator recovers in time.
+
+3 Reference start-up at slow
+============================
+
+The row bias_startup (IB within 1 % of its final value at most 100 ns after
+EN or power-up) was missed at slow once the saw core was drawn: 144.5 ns
+against 72.4 ns at tt, in the clean-clone CI run of commit 53a9db8. Every
+figure below is from ``signoff sim signoff/dubramp.toml bias`` on the
+extracted saw core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - IB_LPF taken from a mirror of its own fed from the NMOS side, so the
+       filter's first draw no longer pulls vp; the PMOS cascode bias from a
+       long diode, so the core cannot rest at zero current; a replica check
+       of the core ahead of BIAS_OK (failure notes "Filter's bias input
+       pulling the reference", "Bias core held at zero current by its
+       cascodes" and "Supply detector passing a starved core").
+     - 56.6 ns at slow for the enable step (``--corner slow --at ramp=0
+       --at state=0``). Met.
+   * - 2
+     - The core's PMOS devices and the outputs' PMOS mirrors and cascodes
+       twice as wide, and R_T shortened, so that the macro starts at 1.4 V
+       (failure note "Macro not starting at 1.4 V").
+     - 46.3, 57.7 and 39.6 ns at tt, slow and fast over every case of the
+       bench. Met.
