@@ -38,7 +38,7 @@ doc/layout_saw.png: build/layout/dubramp_saw.gds layout/plot.py
 # ------------------------------------------------------------------ simulation
 
 # Whole loop at the typical corner, cold start
-sim: build
+sim: build layout
 	$(SIGNOFF) sim signoff/dubramp.toml loop --corner tt
 
 # ------------------------------------------------------------------ design runs
@@ -63,7 +63,7 @@ fidelity: fidelity-loop fidelity-wake
 # The loop and wake runs start at once under make -j 2
 fidelity-loop fidelity-wake: $(FIDELITY)/dubramp.toml
 
-$(FIDELITY)/dubramp.toml: signoff/dubramp.toml build
+$(FIDELITY)/dubramp.toml: signoff/dubramp.toml build layout
 	mkdir -p $(FIDELITY)
 	sed -e 's/chgtol=1e-15/chgtol=1e-16/' \
 	    -e 's/^options = .*/&\ninit    = ["set fidelity_raw"]/' \
@@ -83,7 +83,7 @@ fidelity-wake:
 # crosses half the supply 0.5 ns after en_phase, and REF falls 125 ns after
 # it rises)
 EN_PHASES = -0.8e-9,-0.1e-9,30e-9,62e-9,94e-9,124.2e-9,124.9e-9,156e-9,187e-9,219e-9
-en-phase: build
+en-phase: build layout
 	mkdir -p build
 	$(SIGNOFF) sim -j 5 --out build/en_phase signoff/dubramp.toml wake_phase --corner slow \
 	  --at temp=85 --at en_phase=$(EN_PHASES) > build/en_phase.log 2>&1; \
@@ -93,7 +93,7 @@ en-phase: build
 # flops: 20 us at every corner, and 100 us at slow, where the supply detector
 # trips closest to the reference's knee. The whole loop runs from RUN to the
 # end of the ramp, which makes the 100 us ramp too long for CI at tt and fast.
-slow-ramp: build
+slow-ramp: build layout
 	mkdir -p build
 	$(SIGNOFF) sim -j 3 --samples 0 --out build/slow_ramp signoff/dubramp.toml bias \
 	  --at ramp=2e-5 --at state=0,1 > build/slow_ramp.log 2>&1; \
@@ -105,7 +105,7 @@ slow-ramp: build
 # Each block's shortest bench at the crossings of the ranges in sweeps/
 CROSSED_CORNERS = ff_hot_low ss_rc_low ff_rc_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high
 CROSSED_BENCHES = tune pm gate bias match
-crossed: build
+crossed: build layout
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do \
 	  $(SIGNOFF) sim -j 5 --samples 0 --out build/crossed/$$corner sweeps/crossed.toml \
