@@ -60,15 +60,18 @@ fidelity: fidelity-loop fidelity-wake
 	  python3 $(EDGES) $$raw $$vdd $(FLOP_CAUSES) || status=1; \
 	done; exit $$status
 
-# The loop and wake runs start at once under make -j 2
+# The loop and wake runs start at once under make -j 2. At chgtol=1e-16
+# they outrun the sign-off's 75 minutes when they share the machine.
 fidelity-loop fidelity-wake: $(FIDELITY)/dubramp.toml
 
 $(FIDELITY)/dubramp.toml: signoff/dubramp.toml build layout
 	mkdir -p $(FIDELITY)
 	sed -e 's/chgtol=1e-15/chgtol=1e-16/' \
 	    -e 's/^options = .*/&\ninit    = ["set fidelity_raw"]/' \
+	    -e 's/^minutes = 75$$/minutes = 240/' \
 	    signoff/dubramp.toml > $@
 	grep -q 'chgtol=1e-16' $@
+	[ $$(grep -c 'minutes = 240' $@) -eq 2 ]
 
 fidelity-loop:
 	$(SIGNOFF) sim -j 4 --samples 0 --out $(FIDELITY)/loop $(FIDELITY)/dubramp.toml loop > $(FIDELITY)/loop.log 2>&1; \
@@ -94,13 +97,15 @@ en-phase: build layout
 # trips closest to the reference's knee. The whole loop runs from RUN to the
 # end of the ramp, which makes the 100 us ramp too long for CI at tt and fast.
 slow-ramp: build layout
-	mkdir -p build
-	$(SIGNOFF) sim -j 3 --samples 0 --out build/slow_ramp signoff/dubramp.toml bias \
-	  --at ramp=2e-5 --at state=0,1 > build/slow_ramp.log 2>&1; \
-	  status=$$?; cat build/slow_ramp.log; \
-	$(SIGNOFF) sim -j 2 --samples 0 --out build/slow_ramp_100u signoff/dubramp.toml bias \
-	  --corner slow --at ramp=1e-4 --at state=0,1 > build/slow_ramp_100u.log 2>&1 || status=1; \
-	  cat build/slow_ramp_100u.log; exit $$status
+	mkdir -p build/slow_ramp
+	sed -e 's|^deck = "benches/bias.sp"|&\nminutes = 150|' signoff/dubramp.toml > build/slow_ramp/dubramp.toml
+	grep -q 'minutes = 150' build/slow_ramp/dubramp.toml
+	$(SIGNOFF) sim -j 3 --samples 0 --out build/slow_ramp/20u build/slow_ramp/dubramp.toml bias \
+	  --at ramp=2e-5 --at state=0,1 > build/slow_ramp/20u.log 2>&1; \
+	  status=$$?; cat build/slow_ramp/20u.log; \
+	$(SIGNOFF) sim -j 2 --samples 0 --out build/slow_ramp/100u build/slow_ramp/dubramp.toml bias \
+	  --corner slow --at ramp=1e-4 --at state=0,1 > build/slow_ramp/100u.log 2>&1 || status=1; \
+	  cat build/slow_ramp/100u.log; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges in sweeps/
 CROSSED_CORNERS = ff_hot_low ss_rc_low ff_rc_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high

@@ -26,8 +26,9 @@ xct    nt     VSS    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * NMOS detector: an inverter would trip near 0.4 V at slow, where the
 * PMOS needs 1.1 V of drive
 xndt   ndet   nt     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.7   l=0.5  ad=0.203  as=0.203  pd=1.98   ps=1.98
-* Load current only while the ramp is held
-xpds   ndl    rstb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.2  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Load current only while the timer runs, so ndet stays driven while done
+* is held past the ramp's release
+xpds   ndl    tenb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.2  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpdl   ndet   PB     ndl    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.2  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpdn   doneb  ndet   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xndn   doneb  ndet   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -47,7 +48,10 @@ xrh    doneb  halt   rh     VDD  VSS  dubramp_sawctl_nor2
 xh1    rh     hb     h      VDD  VSS  dubramp_sawctl_nor2
 xh2    halt   h      hb     VDD  VSS  dubramp_sawctl_nor2
 xrst   q      h      rstb   VDD  VSS  dubramp_sawctl_nor2
-xten   rstb   halt   ten    VDD  VSS  dubramp_sawctl_nor2
+* The timer runs on until CMPB is back high, because done then keeps the
+* pulse latch from setting again on a comparator that recovers late
+xten   rstb   CMPB   halt   ten    VDD  VSS  dubramp_sawctl_aoi21
+xiten  ten    tenb   VDD    VSS  dubramp_sawctl_inv
 * Reset switch driver
 xirs1  rstb   rst    VDD    VSS  dubramp_sawctl_inv
 xprs   RSTG   rst    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.2  ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -82,6 +86,17 @@ xna    Y      A      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 ad=0.145
 xnb    Y      B      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
 xnc    Y      C      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
 .ends dubramp_sawctl_nor3
+
+.subckt dubramp_sawctl_aoi21 A B C Y VDD VSS
+xpa    m      A      VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.2  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* B only holds Y high once A has risen, so its devices are small to spare
+* the comparator's slow rising edge
+xpb    m      B      VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpc    Y      C      m      VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.2  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xna    Y      A      n      VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnb    n      B      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnc    Y      C      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
+.ends dubramp_sawctl_aoi21
 
 .subckt dubramp_sawctl_nand2 A B Y VDD VSS
 xpa    Y      A      VDD    VDD  sky130_fd_pr__pfet_01v8 w=1     l=0.2  ad=0.29   as=0.29   pd=2.58   ps=2.58

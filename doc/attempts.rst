@@ -77,12 +77,25 @@ of the configuration with the saw's layout key.
        pulses a cycle at 0.85 V, so the row prints no value. The nominal
        extracted core gives 0.8355, 0.9195 and 0.7515 V at tt, slow and
        fast.
+   * - 3
+     - In the reset logic, the timer's enable is taken from RSTB and CMPB
+       together (ten = NOR(AND(rstb, CMPB), halt), an AOI21 with a
+       minimum-size CMPB input), so the timer runs on and done keeps the
+       pulse latch from setting again until CMPB has returned high. The
+       detector's load follows the enable.
+     - 30 of 30 samples from 0.8665 to 0.9684 V
+       (``signoff sim signoff/dubramp.toml tune --corner slow``, on the
+       bias of commit 7f1a14a); nominal 0.8317, 0.9149 and 0.7483 V at tt,
+       slow and fast, with a reset pulse 0.1 to 0.3 ns shorter. Met.
 
-The next attempt is in the circuit, not the layout: the reset timer stays
-enabled, so done stays high and the pulse latch cannot set again, until
-CMPB has returned high (the timer's enable taken from RSTB and CMPB
-together). The reset pulse itself, and so the period, is unchanged where
-the comparator recovers in time.
+The bias of commit 7f1a14a moves the mismatch draws. In scratch copies of
+each sample's deck with the old reset logic on that bias, sample 22 no
+longer failed, although its comparator still recovered 0.56 ns after done
+fell and it passed on the latch's speed alone, and sample 28 gave two pulses a cycle in the gain runs of the search
+and still printed a value (0.894 V), and samples 9 and 23 gave two pulses
+at the release of HOLD. The time from CMPB's return to the fall of done
+ranged from -0.72 to +3.07 ns over the 30 samples with the old logic, and
+from +2.39 to +3.59 ns with the new one.
 
 3 Reference start-up at slow
 ============================
@@ -115,3 +128,64 @@ extracted saw core.
        (failure note "Macro not starting at 1.4 V").
      - 46.3, 57.7 and 39.6 ns at tt, slow and fast over every case of the
        bench. Met.
+
+4 Pump match under mismatch
+===========================
+
+The own row pump_match (the up and down currents at 0.85 V within 3 % of
+their mean over 30 mismatch samples) is missed with the pump in the tree:
+5.8 % at tt in ``signoff sim signoff/dubramp.toml match`` on commit
+3fed520, and 8.26 % (sample 8) at tt on the bias of commit 7f1a14a, whose
+new devices move the mismatch draws. Attempts 1 to 4 were judged by
+operating-point sensitivities and 300-sample Monte Carlo runs of the pump
+in scratch decks, not kept in the project; sigma is the spread of the
+mismatch figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Mirror devices scaled in W and L together (NMOS 8/8 um, PMOS 60/4 um).
+     - Sigma at slow fell from 4.43 to 1.07 %, but the up current had not
+       settled when the bench's averaging window opened, 50 ns after its
+       switch: 0.006 uA. The PMOS alone nine times larger left the up
+       current 1.5 % high, with a kick that decayed in about 30 ns.
+   * - 2
+     - The up reference (xn1 and xp0) at 4 IB, same topology.
+     - Sigma 1.08, 1.37 and 0.87 % at tt, slow and fast, with a nominal
+       offset of -0.88 % at slow; with larger units the down leg had not
+       settled (3.1 % at slow, nominal).
+   * - 3
+     - A separate down reference: two PMOS units on VBP feed an NMOS diode
+       through copies of both legs' switches, so the match rests only on
+       the two output sources against these copies.
+     - Nominal offset about 0. Sigma 1.40 % at slow with PMOS units of
+       14/2.8 um; larger units (sigma 0.99 %) left the up current 3.4 %
+       high 50 ns after switch-on.
+   * - 4
+     - As 3, the mirrors in stronger inversion (k = 4 and 8).
+     - k = 8 reached sigma 0.99 % but put 14.8, 5.9 and 19.4 fC into VCTRL
+       at each compare (1.6, 2.0 and 0.75 fC before); the worst of 30 at
+       slow with k = 4 reached 3.53 %.
+   * - 5
+     - As 3, with dump paths that carry each source to the opposite rail
+       between pulses so that S1 steers, the up reference at 4 IB, PMOS
+       units of 20/5 um and NMOS units of 6/9 um, R_IN at 65 kOhm.
+     - ``signoff sim ... match --corner C``, 30 samples each: worst 1.60 %
+       (tt), 1.91 % (slow) and 1.33 % (fast); ``pm``: 57.24, 61.11 and
+       51.17 deg, unchanged. Not taken into the tree, see below.
+
+Attempt 5 meets the row, but scratch runs of it showed three costs that no
+loop or wake run has yet been made to judge: the pump draws 51.3 uA at tt
+instead of 7.25 uA, its currents take 223 to 357 ns after sleep to come
+within 1 % (70 to 192 ns before), and each compare puts 4.0 to 5.3 fC into
+VCTRL instead of 0.75 to 2.0 fC. On C2 the last is about 6 mV a compare,
+which at a KVCO of 29 to 35 MHz/V estimates a period step near 1.2 % of
+the period after each compare, against a period-spread limit of 1.5 %
+(0.43 % at tt now). The pump in the tree is therefore unchanged until the
+loop, wake and sleep benches have been run on attempt 5, or a version with
+less charge per compare.

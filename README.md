@@ -48,11 +48,11 @@ The macro has six pins, listed in the following table.
 The saw core is drawn (layout/saw.tcl) and every bench of
 `signoff/dubramp.toml` simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. Figures marked CI
-come from `bash .ci/run` on a clean clone of commit 53a9db8, started with
-`signoff run -j 8`; its loop at 1.4 V and some short benches had not ended
-when this table was written, so those cells name the `signoff sim` run that
-made them instead. Rows that are not met stand in `signoff/pending`, with
-their reasons.
+come from `bash .ci/run` on a clean clone of commit 53a9db8. The bias block
+and the saw's reset logic have changed since, so the loop, wake, sleep, pm,
+gate and droop figures marked CI are from the earlier circuits, and the CI run
+of this commit gives them anew. The other cells name the run that made
+them. Rows that are not met stand in `signoff/pending`, with their reasons.
 
 The following table gives each row of the specification and the project's
 own rows, with the bench that measured it. The wake and sleep rows, and the
@@ -67,27 +67,30 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 | Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | 5.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
 | Runt pulses across sleep and wake, 85 C | 0 | 0 (CI) | 0 (CI) | 0 (CI) | wake |
 | Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0053 (CI) | | | sleep |
-| VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.883 to 0.983, one sample double-resets (CI, pending) | | tune |
+| VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.8665 to 0.9684 (e) | | tune |
 | Phase margin with the sampling delay | 45 deg min | 57.2 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
-| Reference settled within 1 % | 100 ns | 72.4 (CI) | 144.5 (CI, pending) | 49.4 (CI) | bias |
+| Reference settled within 1 % | 100 ns | 46.3 (d) | 57.7 (d) | 39.6 (d) | bias |
 | Model lock time against transistors | 10 % | not built | | | model |
 | Lock detector bench, reset test, flow | 0 | not built | | | lockdet_* |
-| Lock at 1.4 V (stretch) | 0.3 % | | (c) | | loop |
+| Lock at 1.4 V (stretch) | 0.3 % | | 0.0031 (f) | | loop |
 | VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
 | Noise jitter, .noise estimate (stretch) | reported | not built | | | jitter |
-| RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 379 (CI) | 557 (CI) | 401 (CI) | bias |
-| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (CI) | 0.087 (CI) | bias |
+| RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 404.6 (d) | 616.6 (d) | 411.1 (d) | bias |
+| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (d) | 0.143 (d) | 0.087 (d) | bias |
 | Runts with CLK_READY at OSC edges (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | gate |
-| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.836 (a) | 0.920 (a) | 0.752 (a) | tune |
-| Pump up and down match, 30 samples (own) | 3 % | 5.7 (b) | 7.7 (b) | 4.8 (b) | match |
-| Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.32 (b) | 7.30 (b) | 3.05 (b) | match |
+| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.8317 (e) | 0.9149 (e) | 0.7483 (e) | tune |
+| Pump up and down match, 30 samples at tt (own) | 3 % | 8.26, pending (g) | | | match |
+| Lock window less reset pulse, 30 samples at tt (own) | 1.5 ns min | 4.33 (g) | | | match |
 
-(a) `signoff run signoff/dubramp_saw.toml`,
-row saw_tuning, on the extracted core, which ended in SIGNOFF PASS with DRC
-and LVS clean, an area of 9785 um2 and 546 fF of wiring. (b) `signoff sim ...
-match --samples 30` over the three corners, worst sample, on the circuits of
-06:21 this day. (c) Not ended when this was written; the CI run's own verdict is
-the figure, and signoff/pending lists only rows known to miss.
+(a) The saw core's configuration, row saw_tuning, ended in SIGNOFF PASS on
+commit 53a9db8 with DRC and LVS clean, an area of 9785 um2 and 546 fF of
+wiring. (d) `signoff sim signoff/dubramp.toml bias` at every corner and case
+on the circuits of commit 7f1a14a. (e) `signoff sim ... tune` at each corner,
+30 samples at slow, with the reset logic of this commit (doc/attempts.rst,
+section 2). (f) `signoff sim ... loop --corner slow --at vdd=1.4` on the
+bias of commit 7f1a14a. (g) `signoff sim ... match --corner tt`, 30 samples,
+on the bias of commit 7f1a14a and the pump in the tree (doc/attempts.rst,
+section 4).
 
 The transistor-dependent part of the period is the reset pulse, which the
 tune bench prints as reset_ns, against a 62.5 ns period. On the schematics
@@ -118,6 +121,7 @@ Longer design runs stay out of CI, and their results are recorded in `doc/`.
 | `make en-phase` | enable from sleep at ten phases of the reference, slow and 85 C (doc/en_phase.rst) |
 | `make fidelity` | loop at every corner and wake at fast with chgtol a decade lower, and a search for flop edges with no cause |
 | `make crossed` | each block's shortest bench at the crossings of the ranges in `sweeps/crossed.toml` |
+| `make slow-ramp` | power-up with EN high on 20 us supply ramps at every corner and a 100 us ramp at slow, from both states of the release flops |
 | `make doc/layout_saw.png` | the picture of the drawn core |
 
 The project needs these tools of the machine image, which no package registry
