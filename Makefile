@@ -61,14 +61,14 @@ fidelity: fidelity-loop fidelity-wake
 	done; exit $$status
 
 # The loop and wake runs start at once under make -j 2. At chgtol=1e-16
-# they outrun the sign-off's 75 minutes when they share the machine.
+# they outrun the configuration's 110 minutes when they share the machine.
 fidelity-loop fidelity-wake: $(FIDELITY)/dubramp.toml
 
 $(FIDELITY)/dubramp.toml: signoff/dubramp.toml build layout
 	mkdir -p $(FIDELITY)
 	sed -e 's/chgtol=1e-15/chgtol=1e-16/' \
 	    -e 's/^options = .*/&\ninit    = ["set fidelity_raw"]/' \
-	    -e 's/^minutes = 75$$/minutes = 240/' \
+	    -e 's/^minutes = 110$$/minutes = 240/' \
 	    signoff/dubramp.toml > $@
 	grep -q 'chgtol=1e-16' $@
 	[ $$(grep -c 'minutes = 240' $@) -eq 2 ]
