@@ -93,30 +93,37 @@ en-phase: build layout
 	  status=$$?; cat build/en_phase.log; exit $$status
 
 # Power-up on slow supply ramps with EN high, from both states of the release
-# flops: 20 us at every corner, and 100 us at slow, where the supply detector
-# trips closest to the reference's knee. The whole loop runs from RUN to the
-# end of the ramp, which makes the 100 us ramp too long for CI at tt and fast.
+# flops, 20 us and 100 us at every corner. The whole loop runs from RUN to the
+# end of the ramp, about 25 us on the 100 us ramp, which makes it too long
+# for CI.
+SLOW_RAMP_CORNERS ?= tt slow fast
 slow-ramp: build layout
 	mkdir -p build/slow_ramp
-	sed -e 's|^deck = "benches/bias.sp"|&\nminutes = 150|' signoff/dubramp.toml > build/slow_ramp/dubramp.toml
-	grep -q 'minutes = 150' build/slow_ramp/dubramp.toml
+	sed -e 's|^deck = "benches/bias.sp"|&\nminutes = 240|' signoff/dubramp.toml > build/slow_ramp/dubramp.toml
+	grep -q 'minutes = 240' build/slow_ramp/dubramp.toml
 	$(SIGNOFF) sim -j 3 --samples 0 --out build/slow_ramp/20u build/slow_ramp/dubramp.toml bias \
 	  --at ramp=2e-5 --at state=0,1 > build/slow_ramp/20u.log 2>&1; \
 	  status=$$?; cat build/slow_ramp/20u.log; \
-	$(SIGNOFF) sim -j 2 --samples 0 --out build/slow_ramp/100u build/slow_ramp/dubramp.toml bias \
-	  --corner slow --at ramp=1e-4 --at state=0,1 > build/slow_ramp/100u.log 2>&1 || status=1; \
-	  cat build/slow_ramp/100u.log; exit $$status
+	pids=; for corner in $(SLOW_RAMP_CORNERS); do \
+	  $(SIGNOFF) sim -j 2 --samples 0 --out build/slow_ramp/100u_$$corner build/slow_ramp/dubramp.toml \
+	    bias --corner $$corner --at ramp=1e-4 --at state=0,1 > build/slow_ramp/100u_$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/slow_ramp/100u_*.log; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges in sweeps/
 CROSSED_CORNERS = ff_hot_low ss_rc_low ff_rc_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high
 CROSSED_BENCHES = tune pm gate bias match
+# Every corner runs even when an earlier one misses a row; the target fails
+# at the end if any corner did.
+CROSSED_JOBS ?= 5
 crossed: build layout
 	mkdir -p build/crossed
-	for corner in $(CROSSED_CORNERS); do \
-	  $(SIGNOFF) sim -j 5 --samples 0 --out build/crossed/$$corner sweeps/crossed.toml \
-	    $(CROSSED_BENCHES) --corner $$corner > build/crossed/$$corner.log 2>&1; status=$$?; \
-	  cat build/crossed/$$corner.log; [ $$status -eq 0 ] || exit 1; \
-	done
+	failed=; for corner in $(CROSSED_CORNERS); do \
+	  $(SIGNOFF) sim -j $(CROSSED_JOBS) --samples 0 --out build/crossed/$$corner sweeps/crossed.toml \
+	    $(CROSSED_BENCHES) --corner $$corner > build/crossed/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+	  cat build/crossed/$$corner.log; \
+	done; [ -z "$$failed" ] || { echo "crossed: missed at$$failed"; exit 1; }
 
 # ------------------------------------------------------------------ own tests
 

@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Needs the vectors v(clk) and v(vdd), and window_start (s) set by the deck,
 * at a time when CLK is low between two locked pulses. The first four pulses
-* of the window set the locked high and low times.
+* of the window set the locked high and low times. A last pulse that the
+* record ends inside is left out.
 
 .control
 let half    = 0.5*mean(v(vdd))
@@ -12,6 +13,11 @@ let high    = (v(clk) gt half)*inside
 let samples = length(high)
 let rising  = high[1,samples-1]*(1 - high[0,samples-2])
 let pulses  = floor(mean(rising)*(samples - 1) + 0.5)
+
+* A pulse still high when the record ends has no fall to judge it by
+if high[samples-1] gt 0
+  let pulses = pulses - 1
+end
 
 * Fewer than four pulses would set the locked times from a clipped range
 if pulses < 4

@@ -186,6 +186,62 @@ within 1 % (70 to 192 ns before), and each compare puts 4.0 to 5.3 fC into
 VCTRL instead of 0.75 to 2.0 fC. On C2 the last is about 6 mV a compare,
 which at a KVCO of 29 to 35 MHz/V estimates a period step near 1.2 % of
 the period after each compare, against a period-spread limit of 1.5 %
-(0.43 % at tt now). The pump in the tree is therefore unchanged until the
-loop, wake and sleep benches have been run on attempt 5, or a version with
-less charge per compare.
+(0.51 % at tt in the CI run of commit e2973a2). The pump in the tree is
+therefore unchanged until the loop, wake and sleep benches have been run on
+attempt 5, or a version with less charge per compare.
+
+The row covers every corner since this issue's crossed-corner work.
+``signoff sim signoff/dubramp.toml match --corner C --samples 30`` on the
+circuits of commit e4482d0 gave, for the pump in the tree, a worst of
+11.16 % at slow and 6.63 % at fast (sample 8 at both), 17 and 12 of the
+30 samples outside 3 %; the window margin held there, with at least 7.26
+and 3.06 ns.
+
+5 Phase margin at the passive crossing
+======================================
+
+``make crossed`` on the circuits of commit e4482d0 gave a phase margin of
+39.3 deg against 45 at ss transistors with low resistors and MIM, 1.5 V and
+-40 C (doc/crossed.rst, doc/failures/pm_passive_corner.rst). The loop gain
+there is about three times that of slow, so each attempt lowers the pump
+current and is judged first by the pm bench at that crossing and then by
+the lock time at fast, where the loop is slowest to lock (31.4 cycles
+against 40 in CI). Both attempts were run in scratch copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - The bias block's IB_CP mirror (xpcp, xpcpc) at 0.7 of its width, so
+       the pump runs at 1.4 IB; the pump itself unchanged.
+     - ``signoff sim sweeps/crossed.toml pm --corner C``: 48.3 deg at the
+       crossing (600.9 kHz), 58.7, 60.3 and 54.8 deg at tt, slow and fast,
+       58.3 at sf, cold and 1.5 V. ``loop --corner fast``: CLK_READY after
+       32.4 cycles (31.4 before), error 0.0016 %, spread 0.18 %, 226 uA.
+       ``match`` over 30 samples: the pump's mismatch rises to 9.8, 13.7
+       and 7.7 % at tt, slow and fast (8.3, 11.2 and 6.6 % before), since
+       the pump's input drop, sized for IB, leaves its mirrors further
+       apart; the window margin is unchanged. ``wake --corner slow`` at
+       85 C: CLK_READY 6.76 cycles after the wake (6.76 before), VCTRL
+       steps of 1.73 mV at sleep entry and -1.10 mV at the wake (2.99 and
+       -0.50 before); its runt count was lost to a CLK pulse cut by the
+       record's end (doc/failures/runt_clipped_pulse.rst).
+   * - 2
+     - The pump's four output units at 0.7 of their width, with IB_CP
+       unchanged.
+     - pm at the crossing 49.1 deg and at slow 60.1 deg, but a mismatch of
+       9.7 and 10.3 % on the nominal devices: the outputs no longer run at
+       the current density of the reference and its switch copies.
+
+Attempt 1 mends the crossing at the cost of one cycle of lock time at fast
+and a worse pump match, a row already missed. It is not taken into the tree
+in this issue, because the pump is to be redesigned for its match (section
+4), and the pump current is best chosen with that design, and because the
+fidelity, crossed-corner and CI runs recorded for this issue were all made
+on the present pump. A pump current that follows the ramp current, from a
+copy of the V-to-I pair, would make the loop gain follow R_F/R_S alone; it
+has not been tried.

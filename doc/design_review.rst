@@ -179,7 +179,8 @@ the fix the design now carries and the run that covers each.
        shared by div4, pfd, ctrl and clkout, in place of ten six-NAND3 flops.
      - ``loop`` at every corner, ``wake`` at every corner (85 C);
        ``make fidelity`` reruns them with chgtol a decade lower and lists
-       flop edges with no cause; it has not been run yet (pending)
+       flop edges with no cause: no such edge, and every figure within its
+       target of CI's (doc/fidelity.rst)
    * - L2
      - The wake bench measured CLK_READY only after the second enable, so at
        tt and fast its figures described a loop that never locked, and its
@@ -243,3 +244,28 @@ the fix the design now carries and the run that covers each.
      - note
      - No limit applies; the high time is stated at each corner.
      - ``gate`` prints high_ref
+
+4 Crossed corners
+=================
+
+The blocks' shortest benches were run at the crossings of the ranges that
+the locked corners do not reach (doc/crossed.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With ss transistors, low resistors and low MIM at 1.5 V and -40 C
+       the oscillator's gain is three times that of slow, the loop crosses
+       unity at 828 kHz and the phase margin is 39.3 deg against 45.
+     - high
+     - Not yet in the tree: a lower pump current at every corner
+       (doc/attempts.rst, section 5) or a pump current that follows the
+       ramp current. Listed in signoff/pending.
+     - ``make crossed`` (pm at ss_rc_low)

@@ -48,11 +48,10 @@ The macro has six pins, listed in the following table.
 The saw core is drawn (layout/saw.tcl) and every bench of
 `signoff/dubramp.toml` simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. Figures marked CI
-come from `bash .ci/run` on a clean clone of commit 53a9db8. The bias block
-and the saw's reset logic have changed since, so the loop, wake, sleep, pm,
-gate and droop figures marked CI are from the earlier circuits, and the CI run
-of this commit gives them anew. The other cells name the run that made
-them. Rows that are not met stand in `signoff/pending`, with their reasons.
+come from `bash .ci/run` on a clean clone of commit e2973a2 (an empty HOME,
+CI=true, 72 minutes 44 seconds on eight cores). The other cells name the run
+that made them. Rows that are not met stand in `signoff/pending`, with their
+reasons.
 
 The following table gives each row of the specification and the project's
 own rows, with the bench that measured it. The wake and sleep rows, and the
@@ -60,37 +59,33 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
-| Locked frequency error, 20 reference cycles | 0.3 % | 0.0044 (CI) | 0.0014 (CI) | 0.0008 (CI) | loop |
-| Enable to CLK_READY, filter discharged | 40 cycles | 20.4 (CI) | 27.4 (CI) | 32.4 (CI) | loop |
-| Cycle-to-cycle period spread | 1.5 % | 0.43 (CI) | 0.12 (CI) | 0.26 (CI) | loop |
-| Running current, 1.8 V, 27 C | 300 uA | 161.3 (CI) | | | loop |
+| Locked frequency error, 20 reference cycles | 0.3 % | 0.0052 (CI) | 0.0011 (CI) | 0.0012 (CI) | loop |
+| Enable to CLK_READY, filter discharged | 40 cycles | 19.4 (CI) | 27.4 (CI) | 31.4 (CI) | loop |
+| Cycle-to-cycle period spread | 1.5 % | 0.51 (CI) | 0.12 (CI) | 0.32 (CI) | loop |
+| Running current, 1.8 V, 27 C | 300 uA | 165.2 (CI) | | | loop |
 | Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | 5.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
 | Runt pulses across sleep and wake, 85 C | 0 | 0 (CI) | 0 (CI) | 0 (CI) | wake |
-| Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0053 (CI) | | | sleep |
-| VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.8665 to 0.9684 (e) | | tune |
-| Phase margin with the sampling delay | 45 deg min | 57.2 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
-| Reference settled within 1 % | 100 ns | 46.3 (d) | 57.7 (d) | 39.6 (d) | bias |
+| Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0052 (CI) | | | sleep |
+| VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.8665 to 0.9684 (CI) | | tune |
+| Phase margin with the sampling delay | 45 deg min | 57.3 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
+| Reference settled within 1 % | 100 ns | 46.3 (CI) | 57.7 (CI) | 39.6 (CI) | bias |
 | Model lock time against transistors | 10 % | not built | | | model |
 | Lock detector bench, reset test, flow | 0 | not built | | | lockdet_* |
-| Lock at 1.4 V (stretch) | 0.3 % | | 0.0031 (f) | | loop |
+| Lock at 1.4 V (stretch) | 0.3 % | | 0.0044 (CI) | | loop |
 | VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
 | Noise jitter, .noise estimate (stretch) | reported | not built | | | jitter |
-| RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 404.6 (d) | 616.6 (d) | 411.1 (d) | bias |
-| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (d) | 0.143 (d) | 0.087 (d) | bias |
+| RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 404.6 (CI) | 616.6 (CI) | 411.1 (CI) | bias |
+| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (CI) | 0.087 (CI) | bias |
 | Runts with CLK_READY at OSC edges (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | gate |
-| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.8317 (e) | 0.9149 (e) | 0.7483 (e) | tune |
-| Pump up and down match, 30 samples at tt (own) | 3 % | 8.26, pending (g) | | | match |
-| Lock window less reset pulse, 30 samples at tt (own) | 1.5 ns min | 4.33 (g) | | | match |
+| VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.8317 (CI) | 0.9149 (CI) | 0.7483 (CI) | tune |
+| Pump up and down match, 30 samples (own) | 3 % | 8.26, pending (CI) | 11.16, pending (h) | 6.63, pending (h) | match |
+| Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.33 (CI) | 7.26 (h) | 3.06 (h) | match |
 
-(a) The saw core's configuration, row saw_tuning, ended in SIGNOFF PASS on
-commit 53a9db8 with DRC and LVS clean, an area of 9785 um2 and 546 fF of
-wiring. (d) `signoff sim signoff/dubramp.toml bias` at every corner and case
-on the circuits of commit 7f1a14a. (e) `signoff sim ... tune` at each corner,
-30 samples at slow, with the reset logic of this commit (doc/attempts.rst,
-section 2). (f) `signoff sim ... loop --corner slow --at vdd=1.4` on the
-bias of commit 7f1a14a. (g) `signoff sim ... match --corner tt`, 30 samples,
-on the bias of commit 7f1a14a and the pump in the tree (doc/attempts.rst,
-section 4).
+The saw core's configuration, `signoff/dubramp_saw.toml` with its row
+saw_tuning, ended in SIGNOFF PASS in the same CI run, with DRC and LVS clean
+and an area of 9785 um2. (h) `signoff sim ... match --corner C --samples 30`
+on the circuits of commit e4482d0; the two match rows cover every corner
+since.
 
 The transistor-dependent part of the period is the reset pulse, which the
 tune bench prints as reset_ns, against a 62.5 ns period. On the schematics
@@ -98,13 +93,24 @@ it was 6.9 ns at tt and 9.0 ns at slow with 85 C in this tree's
 `signoff sim ... tune` runs, and 9.5 ns at slow and 5.2 ns at fast in the
 first landing's.
 
+At the crossings of the ranges that the locked corners do not reach
+(`make crossed` on the circuits of commit e4482d0, doc/crossed.rst), every
+block bench held its rows except the phase margin at ss with low resistors
+and MIM, 1.5 V and -40 C: 39.3 deg against 45, where the oscillator's gain
+is three times that of slow. That case stands in `signoff/pending`.
+
+`make fidelity` (doc/fidelity.rst) reran the loop at every corner and the
+wake at fast with chgtol a decade below CI's, on the same circuits: CLK_READY
+moved by at most 0.00003 cycles and the lock voltage by at most 0.044 mV,
+and no saved flop output changed state without a clock or clear edge.
+
 The EN phase sweep (`make en-phase`, doc/en_phase.rst) gave at most 6.76
 cycles from EN to CLK_READY at slow and 85 C, with no runt pulse. In the CI
-run's wake bench at 85 C the loop first locked after 17.4, 30.4 and 32.4
-cycles at tt, slow and fast. VCTRL moved 3.0 to 3.2 mV between 5 ns before
-and 1 us after the sleep entry, 0.002 mV over the 50 us asleep at slow, and
--0.21, -0.49 and -0.13 mV at the wake. The macro drew 0.0044, 0.0020 and
-0.016 uA asleep.
+run's wake bench at 85 C the loop first locked after 16.4, 30.4 and 31.4
+cycles at tt, slow and fast. VCTRL moved 3.0 to 3.1 mV between 5 ns before
+and 1 us after the sleep entry, 0.012, 0.002 and 0.020 mV over the 50 us
+asleep, and -0.18, -0.50 and -0.15 mV at the wake. The macro drew 0.0042,
+0.0021 and 0.014 uA asleep.
 
 ## 3 Commands
 
@@ -120,8 +126,8 @@ Longer design runs stay out of CI, and their results are recorded in `doc/`.
 |--------|--------------|
 | `make en-phase` | enable from sleep at ten phases of the reference, slow and 85 C (doc/en_phase.rst) |
 | `make fidelity` | loop at every corner and wake at fast with chgtol a decade lower, and a search for flop edges with no cause |
-| `make crossed` | each block's shortest bench at the crossings of the ranges in `sweeps/crossed.toml` |
-| `make slow-ramp` | power-up with EN high on 20 us supply ramps at every corner and a 100 us ramp at slow, from both states of the release flops |
+| `make crossed` | each block's shortest bench at the crossings of the ranges in `sweeps/crossed.toml` (doc/crossed.rst) |
+| `make slow-ramp` | power-up with EN high on 20 us and 100 us supply ramps at every corner, from both states of the release flops |
 | `make doc/layout_saw.png` | the picture of the drawn core |
 
 The project needs these tools of the machine image, which no package registry
@@ -144,6 +150,6 @@ serves:
 | rtl | `dubramp_lockdet.sv`, the lock detector |
 | benches | the ngspice decks, their measurement includes, the phase-margin command bench and the d_cosim wrapper |
 | signoff | the configurations of the macro and of the drawn saw, the copy of the locked limits, and `pending` |
-| sweeps | the crossed corners of `make crossed` |
-| doc | the design review table, the enable-phase sweep, the attempts at missed limits, the design failure notes and the layout picture |
+| sweeps | the crossed corners of `make crossed` and `crossed_table.py`, which writes their table from its logs |
+| doc | the design review table, the enable-phase sweep, the crossed corners, the fidelity run, the attempts at missed limits, the design failure notes and the layout picture |
 | tests | measurement cases with known answers, and the planted faults |
