@@ -99,6 +99,12 @@ block bench held its rows except the phase margin at ss with low resistors
 and MIM, 1.5 V and -40 C: 39.3 deg against 45, where the oscillator's gain
 is three times that of slow. That case stands in `signoff/pending`.
 
+On slower supply ramps with EN high (`make slow-ramp` on the circuits of
+commit e4482d0, from both states of the release flops), RUN rose 1048.8 to
+1077.5 ns after IB had settled on 20 us ramps at every corner, and 2345.7,
+2200.7 and 3082.6 ns after it on 100 us ramps at slow, tt and fast, with
+CLK at most 0.122 V before CLK_READY. These ramps run outside CI.
+
 `make fidelity` (doc/fidelity.rst) reran the loop at every corner and the
 wake at fast with chgtol a decade below CI's, on the same circuits: CLK_READY
 moved by at most 0.00003 cycles and the lock voltage by at most 0.044 mV,
