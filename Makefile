@@ -94,7 +94,7 @@ en-phase: build layout
 
 # Power-up on slow supply ramps with EN high, from both states of the release
 # flops, 20 us and 100 us at every corner. The whole loop runs from RUN to the
-# end of the ramp, about 25 us on the 100 us ramp, which makes it too long
+# end of the ramp, 7 to 31 us on the 100 us ramp, which makes it too long
 # for CI.
 SLOW_RAMP_CORNERS ?= tt slow fast
 slow-ramp: build layout

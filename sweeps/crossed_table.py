@@ -27,7 +27,7 @@ COLUMNS = [
 ]
 
 BENCH_LINE = re.compile(r"^(\w+) (\w+)( [^:]*)?: (.*)$")
-ROW_LINE = re.compile(r"^row (\w+), (met|missed)[^:]*: (.*)$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]*): (.*)$")
 
 
 def read(corner):
@@ -71,7 +71,9 @@ def main(corners):
             else:
                 cell = form.format(max(values) if worst_max else min(values))
             out.append(f"     - {cell}")
-        missed = sorted({n for n, v in verdicts if v == "missed"})
+        # A row not measured counts as missed, with its verdict
+        missed = sorted({n if v.startswith("missed") else f"{n} ({v})"
+                         for n, v in verdicts if not v.startswith("met")})
         out.append(f"     - {', '.join(missed) if missed else 'none'}")
     print("\n".join(out))
 
