@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout sim check test lock clean fidelity fidelity-loop fidelity-wake en-phase crossed slow-ramp
+.PHONY: all build layout sim check test lock clean fidelity fidelity-loop fidelity-wake en-phase crossed slow-ramp model-records
 
 all: build
 
@@ -125,12 +125,40 @@ crossed: build layout
 	  cat build/crossed/$$corner.log; \
 	done; [ -z "$$failed" ] || { echo "crossed: missed at$$failed"; exit 1; }
 
+# Long records of the real-number model at every corner: wake after 1 ms
+# asleep, and lock from each end of the lock-voltage window. The parameters
+# are those that the model bench of the last sign-off run wrote. Every case
+# runs, and the target fails at the end if any did.
+MODEL_SPEC    ?= build/signoff/dubramp/spec/model
+MODEL_RECORDS  = build/model_records
+MODEL_CASES    = sleep low high
+model-records:
+	mkdir -p $(MODEL_RECORDS)
+	iverilog -g2012 -o $(MODEL_RECORDS)/dubramp_tb.vvp rtl/dubramp_lockdet.sv model/dubramp.sv model/dubramp_tb.sv
+	failed=; for corner in tt slow fast; do \
+	  params=$(MODEL_SPEC)/$$corner/model_params.txt; \
+	  if [ ! -f $$params ]; then echo "model-records: no $$params"; failed="$$failed $$corner"; continue; fi; \
+	  mkdir -p $(MODEL_RECORDS)/$$corner; \
+	  for case in $(MODEL_CASES); do \
+	    echo "== $$corner $$case"; \
+	    vvp -n $(MODEL_RECORDS)/dubramp_tb.vvp $$(cat $$params) +case=$$case \
+	      +vctrl_file=$(MODEL_RECORDS)/$$corner/$$case.data > $(MODEL_RECORDS)/$$corner/$$case.log 2>&1 \
+	      || failed="$$failed $$corner/$$case"; \
+	    cat $(MODEL_RECORDS)/$$corner/$$case.log; \
+	  done; \
+	done; [ -z "$$failed" ] || { echo "model-records: failed at$$failed"; exit 1; }
+
+# The datasheet's plots, from the last sign-off run and model-records
+doc/tuning.png doc/cold_lock.png doc/loop_gain.png doc/wake.png &: doc/plots.py
+	python3 doc/plots.py build/signoff/dubramp/spec $(MODEL_RECORDS) doc
+
 # ------------------------------------------------------------------ own tests
 
 # The benches' measurements against signals with known answers
 check:
 	tclsh tests/run.tcl
 	tclsh tests/pm_test.tcl
+	tclsh tests/model_test.tcl
 
 # ------------------------------------------------------------------ sign-off
 

@@ -35,19 +35,22 @@ proc run_deck {template name substitutions} {
         lappend map @$key@ $value
     }
     set deck [file join $::run_dir $name.sp]
-    set log  [file join $::run_dir $name.log]
     set out [open $deck w]
     puts -nonewline $out [string map $map $text]
     close $out
+    return [run_file $deck]
+}
 
+# Run a deck in the run folder and return the measures that its log holds
+proc run_file {deck} {
+    set log [file rootname $deck].log
     set here [pwd]
     cd $::run_dir
     set status [catch {exec ngspice -b $deck >& $log} message]
     cd $here
     if {$status} {
-        fail "$name: ngspice failed ($message), see $log"
+        fail "[file tail $deck]: ngspice failed ($message), see $log"
     }
-
     set in [open $log]
     set text [read $in]
     close $in
@@ -103,6 +106,61 @@ proc pump_currents {values deck} {
     return [list $i_up $i_down]
 }
 
+# ------------------------------------------------------------------ lock search
+# A chord from 0.8 to 0.9 V guesses the lock voltage. A pair 50 mV apart is
+# then moved until it brackets 16 MHz, and gives KVCO as its slope. Returns
+# {vlock kvco_mhz_per_v points}, with points a dict of every frequency run.
+proc lock_search {} {
+    set v_low  0.8
+    set v_high 0.9
+    set f_low  [frequency $v_low]
+    set f_high [frequency $v_high]
+    set points [dict create $v_low $f_low $v_high $f_high]
+    for {set step 0} {1} {incr step} {
+        if {$f_high <= $f_low} {
+            fail "the oscillator does not tune between $v_low and $v_high V"
+        }
+        set slope [expr {($f_high - $f_low) / ($v_high - $v_low)}]
+        set vlock [expr {$v_low + ($::f_target - $f_low) / $slope}]
+        if {$v_high - $v_low < 0.06 && $vlock >= $v_low && $vlock <= $v_high} {
+            return [list $vlock $slope $points]
+        }
+        if {$step == 4 || $vlock < 0.1 || $vlock > 1.5} {
+            fail "no control voltage gives $::f_target MHz (last guess $vlock V)"
+        }
+        set v_low  [expr {$vlock - 0.025}]
+        set v_high [expr {$vlock + 0.025}]
+        set f_low  [frequency $v_low]
+        set f_high [frequency $v_high]
+        dict set points $v_low $f_low
+        dict set points $v_high $f_high
+    }
+}
+
+# Filter impedance rows {f re im} of pm_lpf at the lock voltage, flat
+proc filter_impedance {vlock tag} {
+    set data [file join $::run_dir $tag.data]
+    file delete $data
+    run_deck pm_lpf.sp $tag [list VCTRL [format %.5f $vlock] DATA $data]
+    if {![file exists $data]} {
+        fail "$tag wrote no impedance"
+    }
+    set impedance {}
+    set in [open $data]
+    foreach line [split [read $in] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 3 || ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        lappend impedance {*}[lrange $fields 0 2]
+    }
+    close $in
+    if {[llength $impedance] < 90} {
+        fail "$tag wrote too few points"
+    }
+    return $impedance
+}
+
 # ------------------------------------------------------------------ loop gain
 # L(f) = ICP Z(f) KVCO / (j 2 pi f N) exp(-j pi f T_REF), with KVCO in Hz/V.
 # Returns a list of {f magnitude phase_deg}.
@@ -156,29 +214,7 @@ proc main {} {
     set ::vhalf [format %.4f [expr {$vdd / 2.0}]]
     set ::kvco_runs 0
 
-    # A chord from 0.8 to 0.9 V guesses the lock voltage. A pair 50 mV apart
-    # is then moved until it brackets 16 MHz, and gives KVCO as its slope.
-    set v_low  0.8
-    set v_high 0.9
-    set f_low  [frequency $v_low]
-    set f_high [frequency $v_high]
-    for {set step 0} {1} {incr step} {
-        if {$f_high <= $f_low} {
-            fail "the oscillator does not tune between $v_low and $v_high V"
-        }
-        set slope [expr {($f_high - $f_low) / ($v_high - $v_low)}]
-        set vlock [expr {$v_low + ($::f_target - $f_low) / $slope}]
-        if {$v_high - $v_low < 0.06 && $vlock >= $v_low && $vlock <= $v_high} {
-            break
-        }
-        if {$step == 4 || $vlock < 0.1 || $vlock > 1.5} {
-            fail "no control voltage gives $::f_target MHz (last guess $vlock V)"
-        }
-        set v_low  [expr {$vlock - 0.025}]
-        set v_high [expr {$vlock + 0.025}]
-        set f_low  [frequency $v_low]
-        set f_high [frequency $v_high]
-    }
+    lassign [lock_search] vlock slope
     set kvco_mhz $slope
 
     # Pump currents at the lock voltage
@@ -188,31 +224,21 @@ proc main {} {
     set mismatch [expr {100.0 * abs($i_up - $i_down) / $icp}]
 
     # Filter impedance
-    set data [file join $::run_dir pm_lpf.data]
-    file delete $data
-    run_deck pm_lpf.sp pm_lpf [list VCTRL [format %.5f $vlock] DATA $data]
-    if {![file exists $data]} {
-        fail "pm_lpf wrote no impedance"
-    }
-    set impedance {}
-    set in [open $data]
-    foreach line [split [read $in] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 3 || ![string is double -strict [lindex $fields 0]]} {
-            continue
-        }
-        lappend impedance {*}[lrange $fields 0 2]
-    }
-    close $in
-    if {[llength $impedance] < 90} {
-        fail "pm_lpf wrote too few points"
-    }
+    set impedance [filter_impedance $vlock pm_lpf]
 
     set gain [loop_gain $impedance $icp [expr {$kvco_mhz * 1e6}] $::divide $::t_ref]
     if {[catch {crossover $gain} result]} {
         fail $result
     }
     lassign $result fc margin
+
+    # Gain and phase for the datasheet's plot
+    set out [open [file join $::run_dir pm_gain.data] w]
+    foreach point $gain {
+        lassign $point f mag phase
+        puts $out [format "%.6e %.6e %.4f" $f $mag $phase]
+    }
+    close $out
 
     puts [format "vctrl_16m_v = %.4f" $vlock]
     puts [format "kvco_mhz_per_v = %.3f" $kvco_mhz]

@@ -63,23 +63,29 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 | Enable to CLK_READY, filter discharged | 40 cycles | 19.4 (CI) | 27.4 (CI) | 31.4 (CI) | loop |
 | Cycle-to-cycle period spread | 1.5 % | 0.51 (CI) | 0.12 (CI) | 0.32 (CI) | loop |
 | Running current, 1.8 V, 27 C | 300 uA | 165.2 (CI) | | | loop |
-| Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | 5.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
+| Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | 6.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
 | Runt pulses across sleep and wake, 85 C | 0 | 0 (CI) | 0 (CI) | 0 (CI) | wake |
 | Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0052 (CI) | | | sleep |
 | VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.8665 to 0.9684 (CI) | | tune |
 | Phase margin with the sampling delay | 45 deg min | 57.3 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
 | Reference settled within 1 % | 100 ns | 46.3 (CI) | 57.7 (CI) | 39.6 (CI) | bias |
-| Model lock time against transistors | 10 % | not built | | | model |
-| Lock detector bench, reset test, flow | 0 | not built | | | lockdet_* |
+| Model lock time against transistors | 10 % | 0.03 (m) | 0.03 (m) | 0.02 (m) | model |
+| Lock detector bench failures, unknowns after reset, route violations | 0 | 0, 0, 0 (m) | | | lockdet_* |
+| Lock detector worst setup and hold slack, slow and fast, 5 % derate | 0 ns min | 122.49, 0.20 (m) | | | lockdet_flow |
 | Lock at 1.4 V (stretch) | 0.3 % | | 0.0044 (CI) | | loop |
 | VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
-| Noise jitter, .noise estimate (stretch) | reported | not built | | | jitter |
+| Cycle-to-cycle jitter, .noise estimate (stretch) | reported | 215.0 ps (m) | 193.9 ps (m) | 225.5 ps (m) | jitter |
 | RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 404.6 (CI) | 616.6 (CI) | 411.1 (CI) | bias |
 | CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (CI) | 0.087 (CI) | bias |
 | Runts with CLK_READY at OSC edges (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | gate |
 | VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.8317 (CI) | 0.9149 (CI) | 0.7483 (CI) | tune |
 | Pump up and down match, 30 samples (own) | 3 % | 8.26, pending (CI) | 11.16, pending (h) | 6.63, pending (h) | match |
 | Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.33 (CI) | 7.26 (h) | 3.06 (h) | match |
+
+(m) `signoff sim signoff/dubramp.toml BENCH --corner C` on this tree; the
+model rows from model bench runs that stopped before their own transistor
+loop and took the transistors' lock time from CI (doc/datasheet.rst,
+section 4).
 
 The saw core's configuration, `signoff/dubramp_saw.toml` with its row
 saw_tuning, ended in SIGNOFF PASS in the same CI run, with DRC and LVS clean
@@ -134,7 +140,9 @@ Longer design runs stay out of CI, and their results are recorded in `doc/`.
 | `make fidelity` | loop at every corner and wake at fast with chgtol a decade lower, and a search for flop edges with no cause |
 | `make crossed` | each block's shortest bench at the crossings of the ranges in `sweeps/crossed.toml` (doc/crossed.rst) |
 | `make slow-ramp` | power-up with EN high on 20 us and 100 us supply ramps at every corner, from both states of the release flops |
+| `make model-records` | the real-number model's wake after 1 ms asleep and its lock from each end of the lock-voltage window, at every corner, from the last sign-off run's parameters |
 | `make doc/layout_saw.png` | the picture of the drawn core |
+| `make doc/tuning.png` | the datasheet's plots, from the last sign-off run and `make model-records` (needs matplotlib) |
 
 The project needs these tools of the machine image, which no package registry
 serves:
@@ -143,8 +151,9 @@ serves:
 |------|-----|
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 with d_cosim | every bench |
-| Icarus Verilog 13 | the lock detector inside the transistor benches |
+| Icarus Verilog 13 | the lock detector inside the transistor benches, its testbench and reset test, and the real-number model |
 | Magic 8.3 | the drawn saw core, from the kit's device generators |
+| OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys and OpenROAD | the lock detector's flow on sky130hd |
 | SKY130A under `PDK_ROOT` | device models, device generators and the clkbuf_4 loads |
 
 ## 4 Files
@@ -154,8 +163,10 @@ serves:
 | circuits | one SPICE subcircuit a block, `gates.spice` with the shared gates and flop, and `dubramp.spice`, the top that benches include |
 | layout | `saw.tcl`, the Magic script of the saw core, and `plot.py`, which draws its picture |
 | rtl | `dubramp_lockdet.sv`, the lock detector |
-| benches | the ngspice decks, their measurement includes, the phase-margin command bench and the d_cosim wrapper |
+| model | `dubramp.sv`, the real-number model of the loop, its cold-lock and long-record testbenches, and `characterise.tcl`, the model bench |
+| flow | the lock detector's OpenROAD configuration, constraints and flow script |
+| benches | the ngspice decks, their measurement includes, the phase-margin command bench, the d_cosim wrapper, and the lock detector's testbench and reset test |
 | signoff | the configurations of the macro and of the drawn saw, the copy of the locked limits, and `pending` |
 | sweeps | the crossed corners of `make crossed` and `crossed_table.py`, which writes their table from its logs |
-| doc | the design review table, the enable-phase sweep, the crossed corners, the fidelity run, the attempts at missed limits, the design failure notes and the layout picture |
+| doc | the datasheet and its plots with `plots.py`, which draws them, the design review table, the enable-phase sweep, the crossed corners, the fidelity run, the attempts at missed limits, the design failure notes and the layout picture |
 | tests | measurement cases with known answers, and the planted faults |
