@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 SIGNOFF ?= signoff
-# Twice the cores, so that every long loop and wake run starts at once. With
-# one run a core the loop at 1.4 V started only after the first loop had
-# ended, and CI took the length of two loop runs.
-JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Four times the cores, so that the long runs start early. With one run a
+# core the loop at 1.4 V started only after the first loop had ended, and
+# with twice the cores it waited 17 minutes behind the mismatch samples and
+# ran alone for the last 15 minutes of the sign-off.
+JOBS    ?= $(shell echo $$(( 4 * $$(nproc) )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout sim check test lock clean fidelity fidelity-loop fidelity-wake en-phase crossed slow-ramp model-records
+.PHONY: all build layout sim check test lock clean fidelity fidelity-loop fidelity-wake en-phase crossed slow-ramp model-records jitter
 
 all: build
 
@@ -124,6 +125,16 @@ crossed: build layout
 	    $(CROSSED_BENCHES) --corner $$corner > build/crossed/$$corner.log 2>&1 || failed="$$failed $$corner"; \
 	  cat build/crossed/$$corner.log; \
 	done; [ -z "$$failed" ] || { echo "crossed: missed at$$failed"; exit 1; }
+
+# The .noise estimate of cycle-to-cycle jitter at every corner, for the
+# stretch row noise_jitter. It runs outside CI, which it would take past its
+# time limit, on a copy of the configuration with the jitter bench added.
+jitter: build layout
+	mkdir -p build/jitter
+	cp signoff/dubramp.toml build/jitter/dubramp.toml
+	printf '\n[[bench]]\nname    = "jitter"\ndeck    = "benches/jitter.sp"\nminutes = 90\n' >> build/jitter/dubramp.toml
+	$(SIGNOFF) sim -j 3 --out build/jitter/run build/jitter/dubramp.toml jitter > build/jitter/jitter.log 2>&1; \
+	  status=$$?; cat build/jitter/jitter.log; exit $$status
 
 # Long records of the real-number model at every corner: wake after 1 ms
 # asleep, and lock from each end of the lock-voltage window. The parameters

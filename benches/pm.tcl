@@ -25,8 +25,8 @@ proc env_value {name} {
 }
 
 # ------------------------------------------------------------------ decks
-# Write a deck from its template, run it, and return the measures it printed.
-proc run_deck {template name substitutions} {
+# Write a deck from its template and return its path
+proc write_deck {template name substitutions} {
     set in [open [file join $::bench_dir $template]]
     set text [read $in]
     close $in
@@ -38,23 +38,45 @@ proc run_deck {template name substitutions} {
     set out [open $deck w]
     puts -nonewline $out [string map $map $text]
     close $out
-    return [run_file $deck]
+    return $deck
 }
 
-# Run a deck in the run folder and return the measures that its log holds
+# Write a deck from its template, run it, and return the measures it printed.
+proc run_deck {template name substitutions} {
+    return [run_file [write_deck $template $name $substitutions]]
+}
+
 proc run_file {deck} {
-    set log [file rootname $deck].log
+    return [lindex [run_files [list $deck]] 0]
+}
+
+# Run decks side by side in the run folder, one ngspice each, and return the
+# measures that each log holds, in order
+proc run_files {decks} {
     set here [pwd]
     cd $::run_dir
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    if {$status} {
-        fail "[file tail $deck]: ngspice failed ($message), see $log"
+    set runs {}
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        lappend runs [open [list |ngspice -b $deck >& $log] w] $deck $log
     }
-    set in [open $log]
-    set text [read $in]
-    close $in
-    return [read_values $text]
+    set failed {}
+    foreach {channel deck log} $runs {
+        if {[catch {close $channel} message]} {
+            lappend failed "[file tail $deck]: ngspice failed ($message), see $log"
+        }
+    }
+    cd $here
+    if {$failed ne {}} {
+        fail [join $failed "; "]
+    }
+    set results {}
+    foreach {channel deck log} $runs {
+        set in [open $log]
+        lappend results [read_values [read $in]]
+        close $in
+    }
+    return $results
 }
 
 # Every "name = number" line of a log, names in lower case
@@ -86,13 +108,22 @@ proc edge_frequency {values deck} {
     return [expr {8.0 / ($t_last - $t_first) / 1e6}]
 }
 
-# Oscillator frequency in MHz at one control voltage
-proc frequency {vctrl} {
-    set tag [format "pm_kvco_%03d" [incr ::kvco_runs]]
-    set values [run_deck pm_kvco.sp $tag [list VCTRL [format %.5f $vctrl] VHALF $::vhalf]]
-    set f [edge_frequency $values $tag]
-    puts stderr [format "pm: %.4f V  %.4f MHz" $vctrl $f]
-    return $f
+# Oscillator frequencies in MHz at two control voltages, run side by side
+proc frequencies {v_low v_high} {
+    set decks {}
+    set tags {}
+    foreach vctrl [list $v_low $v_high] {
+        set tag [format "pm_kvco_%03d" [incr ::kvco_runs]]
+        lappend tags $tag
+        lappend decks [write_deck pm_kvco.sp $tag [list VCTRL [format %.5f $vctrl] VHALF $::vhalf]]
+    }
+    set result {}
+    foreach values [run_files $decks] tag $tags vctrl [list $v_low $v_high] {
+        set f [edge_frequency $values $tag]
+        puts stderr [format "pm: %.4f V  %.4f MHz" $vctrl $f]
+        lappend result $f
+    }
+    return $result
 }
 
 # Up and down currents of pm_icp, both positive. VCTRL's source takes the up
@@ -113,8 +144,7 @@ proc pump_currents {values deck} {
 proc lock_search {} {
     set v_low  0.8
     set v_high 0.9
-    set f_low  [frequency $v_low]
-    set f_high [frequency $v_high]
+    lassign [frequencies $v_low $v_high] f_low f_high
     set points [dict create $v_low $f_low $v_high $f_high]
     for {set step 0} {1} {incr step} {
         if {$f_high <= $f_low} {
@@ -130,8 +160,7 @@ proc lock_search {} {
         }
         set v_low  [expr {$vlock - 0.025}]
         set v_high [expr {$vlock + 0.025}]
-        set f_low  [frequency $v_low]
-        set f_high [frequency $v_high]
+        lassign [frequencies $v_low $v_high] f_low f_high
         dict set points $v_low $f_low
         dict set points $v_high $f_high
     }
@@ -142,6 +171,10 @@ proc filter_impedance {vlock tag} {
     set data [file join $::run_dir $tag.data]
     file delete $data
     run_deck pm_lpf.sp $tag [list VCTRL [format %.5f $vlock] DATA $data]
+    return [read_impedance $data $tag]
+}
+
+proc read_impedance {data tag} {
     if {![file exists $data]} {
         fail "$tag wrote no impedance"
     }
@@ -159,6 +192,35 @@ proc filter_impedance {vlock tag} {
         fail "$tag wrote too few points"
     }
     return $impedance
+}
+
+# ------------------------------------------------------------------ filter values
+# Y(w) = j w C2 + j w C1 / (1 + j w R_F C1). The lowest frequency gives
+# C1 + C2, the highest gives 1/R_F and C2.
+proc filter_values {impedance} {
+    set pi [expr {acos(-1.0)}]
+    set first [lrange $impedance 0 2]
+    set last  [lrange $impedance end-2 end]
+    set result {}
+    if {[llength $first] != 3 || [llength $last] != 3} {
+        fail "the filter's impedance has no points"
+    }
+    foreach point [list $first $last] {
+        lassign $point f re im
+        set mag2 [expr {$re * $re + $im * $im}]
+        lappend result [expr {2.0 * $pi * $f}] [expr {$re / $mag2}] [expr {-$im / $mag2}]
+    }
+    lassign $result w_low g_low b_low w_high g_high b_high
+    set c_total [expr {$b_low / $w_low}]
+    set r_f     [expr {1.0 / $g_high}]
+    set c1_guess [expr {$c_total}]
+    # the C1 branch still adds 1/(w^2 R^2 C1) to B at the highest frequency
+    set c2 [expr {$b_high / $w_high - 1.0 / ($w_high * $w_high * $r_f * $r_f * $c1_guess)}]
+    set c1 [expr {$c_total - $c2}]
+    if {$r_f <= 0 || $c1 <= 0 || $c2 <= 0} {
+        fail "the filter's impedance gives no positive R_F, C1 and C2"
+    }
+    return [list $r_f $c1 $c2]
 }
 
 # ------------------------------------------------------------------ loop gain
@@ -217,14 +279,16 @@ proc main {} {
     lassign [lock_search] vlock slope
     set kvco_mhz $slope
 
-    # Pump currents at the lock voltage
-    set values [run_deck pm_icp.sp pm_icp [list VCTRL [format %.5f $vlock]]]
+    # Pump currents and filter impedance at the lock voltage, side by side
+    set data [file join $::run_dir pm_lpf.data]
+    file delete $data
+    lassign [run_files [list \
+        [write_deck pm_icp.sp pm_icp [list VCTRL [format %.5f $vlock]]] \
+        [write_deck pm_lpf.sp pm_lpf [list VCTRL [format %.5f $vlock] DATA $data]]]] values
     lassign [pump_currents $values pm_icp] i_up i_down
     set icp [expr {($i_up + $i_down) / 2.0}]
     set mismatch [expr {100.0 * abs($i_up - $i_down) / $icp}]
-
-    # Filter impedance
-    set impedance [filter_impedance $vlock pm_lpf]
+    set impedance [read_impedance $data pm_lpf]
 
     set gain [loop_gain $impedance $icp [expr {$kvco_mhz * 1e6}] $::divide $::t_ref]
     if {[catch {crossover $gain} result]} {

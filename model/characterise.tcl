@@ -6,8 +6,8 @@
 set model_dir [file dirname [file normalize [info script]]]
 set root      [file dirname $model_dir]
 
-# run_deck, run_file, read_values, require, pump_currents and
-# filter_impedance
+# run_deck, run_file, read_values, require, pump_currents, filter_impedance
+# and filter_values
 source [file join $root benches pm.tcl]
 
 proc fail {message} {
@@ -157,35 +157,6 @@ proc tuning_curve {steps} {
         fail "model_osc: no OSC pulse near 16 MHz"
     }
     return $table
-}
-
-# ------------------------------------------------------------------ filter
-# Y(w) = j w C2 + j w C1 / (1 + j w R_F C1). The lowest frequency gives
-# C1 + C2, the highest gives 1/R_F and C2.
-proc filter_values {impedance} {
-    set pi [expr {acos(-1.0)}]
-    set first [lrange $impedance 0 2]
-    set last  [lrange $impedance end-2 end]
-    set result {}
-    if {[llength $first] != 3 || [llength $last] != 3} {
-        fail "the filter's impedance has no points"
-    }
-    foreach point [list $first $last] {
-        lassign $point f re im
-        set mag2 [expr {$re * $re + $im * $im}]
-        lappend result [expr {2.0 * $pi * $f}] [expr {$re / $mag2}] [expr {-$im / $mag2}]
-    }
-    lassign $result w_low g_low b_low w_high g_high b_high
-    set c_total [expr {$b_low / $w_low}]
-    set r_f     [expr {1.0 / $g_high}]
-    set c1_guess [expr {$c_total}]
-    # the C1 branch still adds 1/(w^2 R^2 C1) to B at the highest frequency
-    set c2 [expr {$b_high / $w_high - 1.0 / ($w_high * $w_high * $r_f * $r_f * $c1_guess)}]
-    set c1 [expr {$c_total - $c2}]
-    if {$r_f <= 0 || $c1 <= 0 || $c2 <= 0} {
-        fail "the filter's impedance gives no positive R_F, C1 and C2"
-    }
-    return [list $r_f $c1 $c2]
 }
 
 # ------------------------------------------------------------------ main

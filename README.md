@@ -48,8 +48,9 @@ The macro has six pins, listed in the following table.
 The saw core is drawn (layout/saw.tcl) and every bench of
 `signoff/dubramp.toml` simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. Figures marked CI
-come from `bash .ci/run` on a clean clone of commit e2973a2 (an empty HOME,
-CI=true, 72 minutes 44 seconds on eight cores). The other cells name the run
+come from `bash .ci/run` on a clean clone of commit db5fb12 (an empty HOME,
+CI=true, 121 minutes 17 seconds on eight cores), whose figures of the earlier
+rows equal those of the runs of commits e2973a2 and a9a4c03. The other cells name the run
 that made them. Rows that are not met stand in `signoff/pending`, with their
 reasons.
 
@@ -69,29 +70,29 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 | VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.8665 to 0.9684 (CI) | | tune |
 | Phase margin with the sampling delay | 45 deg min | 57.3 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
 | Reference settled within 1 % | 100 ns | 46.3 (CI) | 57.7 (CI) | 39.6 (CI) | bias |
-| Model lock time against transistors | 10 % | 0.03 (m) | 0.03 (m) | 0.02 (m) | model |
-| Lock detector bench failures, unknowns after reset, route violations | 0 | 0, 0, 0 (m) | | | lockdet_* |
-| Lock detector worst setup and hold slack, slow and fast, 5 % derate | 0 ns min | 122.49, 0.20 (m) | | | lockdet_flow |
+| Model lock time against transistors | 10 % | 0.03 (CI) | 0.03 (CI) | 0.02 (CI) | model |
+| Lock detector bench failures, unknowns after reset, route violations | 0 | 0, 0, 0 (CI) | | | lockdet_* |
+| Lock detector worst setup and hold slack, slow and fast, 5 % derate | 0 ns min | 122.49, 0.20 (CI) | | | lockdet_flow |
 | Lock at 1.4 V (stretch) | 0.3 % | | 0.0044 (CI) | | loop |
 | VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
-| Cycle-to-cycle jitter, .noise estimate (stretch) | reported | 215.0 ps (m) | 193.9 ps (m) | 225.5 ps (m) | jitter |
+| Cycle-to-cycle jitter, .noise estimate (stretch) | reported | 215.0 ps (CI) | 193.9 ps (CI) | 225.5 ps (CI) | jitter, now `make jitter` |
 | RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 404.6 (CI) | 616.6 (CI) | 411.1 (CI) | bias |
 | CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (CI) | 0.087 (CI) | bias |
 | Runts with CLK_READY at OSC edges (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | gate |
 | VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.8317 (CI) | 0.9149 (CI) | 0.7483 (CI) | tune |
-| Pump up and down match, 30 samples (own) | 3 % | 8.26, pending (CI) | 11.16, pending (h) | 6.63, pending (h) | match |
-| Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.33 (CI) | 7.26 (h) | 3.06 (h) | match |
+| Pump up and down match, 30 samples (own) | 3 % | 8.26, pending (CI) | 11.16, pending (CI) | 6.63, pending (CI) | match |
+| Loop filter zero 1/(2 pi R_F C1) (own) | 50 to 120 kHz | 80.33 (m) | 65.25 (m) | 102.27 (m) | lpf |
+| Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.33 (CI) | 7.26 (CI) | 3.06 (CI) | match |
 
-(m) `signoff sim signoff/dubramp.toml BENCH --corner C` on this tree; the
-model rows from model bench runs that stopped before their own transistor
-loop and took the transistors' lock time from CI (doc/datasheet.rst,
-section 4).
+(m) `signoff sim signoff/dubramp.toml lpf --corner C` on this tree; the
+filter bench came after the CI run. The jitter bench ran in that CI run and
+has since moved to `make jitter`, because the run took 121 minutes against
+CI's limit of 120. The datasheet, doc/datasheet.rst, gives every figure with
+the run that made it.
 
 The saw core's configuration, `signoff/dubramp_saw.toml` with its row
 saw_tuning, ended in SIGNOFF PASS in the same CI run, with DRC and LVS clean
-and an area of 9785 um2. (h) `signoff sim ... match --corner C --samples 30`
-on the circuits of commit e4482d0; the two match rows cover every corner
-since.
+and an area of 9785 um2. The two match rows run at every corner in CI.
 
 The transistor-dependent part of the period is the reset pulse, which the
 tune bench prints as reset_ns, against a 62.5 ns period. On the schematics
@@ -140,6 +141,7 @@ Longer design runs stay out of CI, and their results are recorded in `doc/`.
 | `make fidelity` | loop at every corner and wake at fast with chgtol a decade lower, and a search for flop edges with no cause |
 | `make crossed` | each block's shortest bench at the crossings of the ranges in `sweeps/crossed.toml` (doc/crossed.rst) |
 | `make slow-ramp` | power-up with EN high on 20 us and 100 us supply ramps at every corner, from both states of the release flops |
+| `make jitter` | the .noise estimate of cycle-to-cycle jitter at every corner, for the stretch row noise_jitter |
 | `make model-records` | the real-number model's wake after 1 ms asleep and its lock from each end of the lock-voltage window, at every corner, from the last sign-off run's parameters |
 | `make doc/layout_saw.png` | the picture of the drawn core |
 | `make doc/tuning.png` | the datasheet's plots, from the last sign-off run and `make model-records` (needs matplotlib) |
