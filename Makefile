@@ -173,16 +173,21 @@ check:
 
 # ------------------------------------------------------------------ sign-off
 
-# Every configuration, whole; open rows are printed from signoff/pending
+# Every configuration, whole and side by side, each in its own folder of
+# build/signoff; open rows are printed from signoff/pending
 test: build layout check
-	@mkdir -p build; status=0; \
+	@mkdir -p build; status=0; pids=; \
 	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run -j $(JOBS) $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
-	  cat build/$$(basename $$config .toml).signoff.log; \
-	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  log=build/$$(basename $$config .toml).signoff.log; rm -f $$log.code; \
+	  ( $(SIGNOFF) run -j $(JOBS) $$config > $$log 2>&1; echo $$? > $$log.code ) & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  last=$$(tail -n 1 $$log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$(cat $$log.code 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -24,5 +24,6 @@ Fix
    with longer time limits for the benches that share the cores. The
    filter fault is judged by the filter bench (row filter_zero) in seconds,
    and the phase-margin bench runs its oscillator decks in pairs. The
-   jitter bench moved to ``make jitter``. CI has not been run again with
-   these changes.
+   jitter bench moved to ``make jitter``, and the saw core's configuration
+   runs beside the macro's, in its own folder, where it had run for 2
+   minutes after it. CI has not been run through again with these changes.
