@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 SIGNOFF ?= signoff
-# Four times the cores, so that the long runs start early. With one run a
-# core the loop at 1.4 V started only after the first loop had ended, and
-# with twice the cores it waited 17 minutes behind the mismatch samples and
-# ran alone for the last 15 minutes of the sign-off.
-JOBS    ?= $(shell echo $$(( 4 * $$(nproc) )))
+# CPU minutes of the loop run at tt, measured alone with signoff sim (17.4)
+SIM_MINUTES ?= 20
+# One run a core. The locked rows now start the long transient runs (wake,
+# loop, model, sleep) first, so they no longer wait behind the short ones,
+# and a run that shares no core keeps its CPU time to what it simulates.
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build layout sim check test lock clean fidelity fidelity-loop fidelity-wake en-phase crossed slow-ramp model-records jitter
@@ -38,9 +39,12 @@ doc/layout_saw.png: build/layout/dubramp_saw.gds layout/plot.py
 
 # ------------------------------------------------------------------ simulation
 
-# Whole loop at the typical corner, cold start
+# Whole loop at the typical corner, cold start, then the reference
+# disturbances. The vdd setting keeps the 1.4 V point of the low-supply row
+# out, so one run is made.
 sim: build layout
-	$(SIGNOFF) sim signoff/dubramp.toml loop --corner tt
+	@echo "make sim: the whole loop at tt, 1.8 V, 27 C, from a discharged filter to lock, then REF lost for 2 us and one extra REF pulse; one ngspice run, about $(SIM_MINUTES) minutes of one core, which prints nothing until it ends"
+	$(SIGNOFF) sim signoff/dubramp.toml loop --corner tt --at vdd=1.8
 
 # ------------------------------------------------------------------ design runs
 # Outside CI. Their results are recorded in doc/ by hand, failures too.
@@ -53,7 +57,10 @@ FLOP_CAUSES = 'v(xdut.up):v(xdut.refi),v(xdut.xpfd.resetn)' \
               'v(xdut.dn):v(xdut.fb),v(xdut.xpfd.resetn)' \
               'v(xdut.fb):v(xdut.xdiv.clock),v(xdut.run)' \
               'v(xdut.xdiv.q1):v(xdut.xdiv.clock),v(xdut.run)' \
-              'v(xdut.slip):v(xdut.xpfd.refsample),v(xdut.xpfd.fbsample),v(xdut.run)'
+              'v(xdut.slip):v(xdut.xpfd.refsample),v(xdut.xpfd.fbsample),v(xdut.run)' \
+              'v(xdut.xctrl.faultq):v(xdut.xctrl.faultset),v(xdut.xctrl.faultclr)' \
+              'v(xdut.xctrl.ackq):v(xdut.refi),v(xdut.xctrl.faultq)' \
+              'v(xdut.xout.gate):v(xdut.xout.keep),v(xdut.xout.open),v(xdut.off)'
 
 fidelity: fidelity-loop fidelity-wake
 	status=0; for raw in $(FIDELITY)/*/spec/*/*/fidelity.raw; do \
@@ -62,17 +69,17 @@ fidelity: fidelity-loop fidelity-wake
 	done; exit $$status
 
 # The loop and wake runs start at once under make -j 2. At chgtol=1e-16
-# they outrun the configuration's 110 minutes when they share the machine.
+# they outrun the configuration's 150 minutes when they share the machine.
 fidelity-loop fidelity-wake: $(FIDELITY)/dubramp.toml
 
 $(FIDELITY)/dubramp.toml: signoff/dubramp.toml build layout
 	mkdir -p $(FIDELITY)
 	sed -e 's/chgtol=1e-15/chgtol=1e-16/' \
 	    -e 's/^options = .*/&\ninit    = ["set fidelity_raw"]/' \
-	    -e 's/^minutes = 110$$/minutes = 240/' \
+	    -e 's/^minutes = 150$$/minutes = 300/' \
 	    signoff/dubramp.toml > $@
 	grep -q 'chgtol=1e-16' $@
-	[ $$(grep -c 'minutes = 240' $@) -eq 2 ]
+	[ $$(grep -c 'minutes = 300' $@) -eq 3 ]
 
 fidelity-loop:
 	$(SIGNOFF) sim -j 4 --samples 0 --out $(FIDELITY)/loop $(FIDELITY)/dubramp.toml loop > $(FIDELITY)/loop.log 2>&1; \

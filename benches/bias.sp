@@ -49,10 +49,14 @@ cwire  clk 0 20f
 .ic v(xdut.xctrl.xfpre.s1)={0.9*(1-state)} v(xdut.xctrl.preq)={0.9*state} v(xdut.xctrl.preqn)={0.9*(1-state)}
 .ic v(xdut.xctrl.xfrun.m1)={0.9*state} v(xdut.xctrl.xfrun.m2)={0.9*(1-state)} v(xdut.xctrl.xfrun.mf)={0.9*state}
 .ic v(xdut.xctrl.xfrun.s1)={0.9*(1-state)} v(xdut.xctrl.runq)={0.9*state} v(xdut.xctrl.runqn)={0.9*(1-state)}
+.ic v(xdut.xctrl.faultq)={0.9*state} v(xdut.xctrl.faultqn)={0.9*(1-state)}
+.ic v(xdut.xctrl.xfack.m1)={0.9*state} v(xdut.xctrl.xfack.m2)={0.9*(1-state)} v(xdut.xctrl.xfack.mf)={0.9*state}
+.ic v(xdut.xctrl.xfack.s1)={0.9*(1-state)} v(xdut.xctrl.ackq)={0.9*state} v(xdut.xctrl.ackqn)={0.9*(1-state)}
 .ic v(xdut.xout.xs1.m1)={0.9*state} v(xdut.xout.xs1.m2)={0.9*(1-state)} v(xdut.xout.xs1.mf)={0.9*state}
 .ic v(xdut.xout.xs1.s1)={0.9*(1-state)} v(xdut.xout.sync)={0.9*state} v(xdut.xout.syncn)={0.9*(1-state)}
 .ic v(xdut.xout.xs2.m1)={0.9*state} v(xdut.xout.xs2.m2)={0.9*(1-state)} v(xdut.xout.xs2.mf)={0.9*state}
-.ic v(xdut.xout.xs2.s1)={0.9*(1-state)} v(xdut.xout.gate)={0.9*state} v(xdut.xout.gaten)={0.9*(1-state)}
+.ic v(xdut.xout.xs2.s1)={0.9*(1-state)} v(xdut.xout.armed)={0.9*state} v(xdut.xout.armedn)={0.9*(1-state)}
+.ic v(xdut.xout.xlatch.m1)={0.9*state} v(xdut.xout.gate)={0.9*state} v(xdut.xout.gaten)={0.9*(1-state)}
 
 * ---------------------------------------------------------------- analysis
 * IB is the drain current of the bias block's output device for the saw.

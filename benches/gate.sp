@@ -34,7 +34,9 @@ cwosc  osc 0 10f
 
 .control
 run
-let window_start = 50e-9
+* The gate opens from the flops' start-up state during the first pulses, so
+* the window starts once it has run steadily, between two pulses
+let window_start = 320e-9
 .endc
 .include measure_runt.inc
 .end

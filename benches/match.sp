@@ -50,7 +50,9 @@ cw_slip slip    0 5f
 cw_ok   bias_ok 0 5f
 
 .save v(vdd) i(vctl) v(refi) v(fb) v(up) v(dn) v(xpfd.refsample) v(xpfd.fbsample)
-.tran 0.02n 760n 0 0.2n
+
+* The last edge measured, a window flop's clock, comes within 15 ns of 700 ns
+.tran 0.02n 730n 0 0.2n
 
 .control
 run

@@ -1,15 +1,18 @@
-dubramp sleep: supply current asleep after a locked run and sleep entry
+dubramp sleep: supply current asleep after a run and sleep entry
 * ----------------------------------------------------------------------------
 * sleep.sp    supply current asleep after a run, reference running
 * ----------------------------------------------------------------------------
-* The filter starts near the lock voltage, so the loop locks within a few
-* reference cycles. EN falls 3 ns after reference edge 20, inside a CLK
-* pulse, and the current is taken over the last 10 us of 20 us asleep.
+* The filter starts near the lock voltage, which keeps the cold-start preset
+* off, so RUN rises at the second reference edge after EN. EN falls 3 ns
+* after edge 4, once the saw, the divider and the pump have run for two
+* reference cycles, and the current is taken over the last 10 us of 20 us
+* asleep.
 
 .include ../circuits/dubramp.spice
 .include lockdet_cosim.spice
 
-.param t_off = 5.0535u
+.param t_off = 1.0535u
+.csparam sleep_entry = {t_off}
 
 * ---------------------------------------------------------------- supplies
 vdd   vdd   0 {vdd}
@@ -33,22 +36,25 @@ cwire  clk 0 20f
 
 .ic v(xdut.vctrl)=0.85 v(xdut.xlpf.vc1)=0.85
 
-.save v(clk_ready) v(vdd) i(vdd)
-.tran 0.1n 25.05u 0 2n
+.save v(vdd) i(vdd) v(en) v(xdut.run) v(xdut.pd)
+.tran 0.1n {t_off + 20u} 0 2n
 
 .control
 run
-let half = 0.5*mean(v(vdd))
+let half    = 0.5*mean(v(vdd))
+let t_quiet = sleep_entry + 10e-6
+let t_end   = sleep_entry + 20e-6
 
-* The loop must have released the clock before sleep, or this measure fails
-* and voids the run
-meas tran t_ready when v(clk_ready)=$&half rise=1 to=5.05u
-meas tran t_sleep when v(clk_ready)=$&half fall=1
-let ready_us = 1e6*t_ready
-let sleep_us = 1e6*t_sleep
+* ---------------------------------------------------------------- awake before sleep
+* RUN must rise before EN falls and PD must rise after it, or these measures
+* fail and void the run
+meas tran t_run  when v(xdut.run)=$&half rise=1 to=$&sleep_entry
+meas tran t_down when v(xdut.pd)=$&half rise=1 td=$&sleep_entry
+let run_us       = 1e6*t_run
+let powerdown_us = 1e6*t_down
 
-meas tran i_supply avg i(vdd) from=15.05u to=25.05u
+meas tran i_supply avg i(vdd) from=$&t_quiet to=$&t_end
 let idd_ua = -1e6*i_supply
-print ready_us sleep_us idd_ua
+print run_us powerdown_us idd_ua
 .endc
 .end

@@ -4,18 +4,24 @@
 * Needs the source vset that sets VCTRL, the supply source vdd, and the
 * vectors v(vdd), v(osc) and v(vref).
 *
-* Five runs: a fixed start, VCTRL = VREF, two secant steps towards 16 MHz,
-* and a last run 30 mV above for the gain. Each run makes a new plot, so a
-* measure that fails leaves its name undefined rather than stale. A run with
-* no oscillation quits with an error, and so does a lock voltage that lies
-* further from the last secant step than the 30 mV of the gain chord.
+* Runs at a fixed start of 0.9 V and at VCTRL = VREF, then at most two
+* secant steps towards 16 MHz, the second only if the first lands more than
+* 0.5 % away, and a last run 30 mV above the last step for the gain. From
+* within 0.5 % the gain chord's curvature error is below 0.15 mV. Each run
+* makes a new plot, so a measure that fails leaves its name undefined rather
+* than stale. A run with no oscillation quits with an error, and so does a
+* lock voltage that lies further from the last secant step than the 30 mV of
+* the gain chord.
 
 .control
 set ftarget = 16e6
-set vnow = 0.85
+set vnow = 0.9
 set tstop = 800n
 let run = 0
-while run < 5
+let steps = 0
+let gain_next = 0
+let searching = 1
+while searching
   alter vset dc = $vnow
   tran 0.2n $tstop
   let vh = v(vdd)[0] / 2
@@ -31,73 +37,88 @@ while run < 5
     echo "tune_search: OSC does not run at VCTRL = $vnow V"
     quit 1
   end
-  let tnext = 120e-9 + 8 / f
-  set tstop = "$&tnext"
+
+  * Rise 5 comes about 140 ns + 5/f after the start. A step aimed at 16 MHz
+  * lands within a few percent of it, so the runs after VREF's end at
+  * 160 ns + 6/f, with f at most 16 MHz. VREF's run keeps 120 ns + 8/f of
+  * the start's f, because VREF may lie far from the start.
+  let f_low = f
+  if f_low > $ftarget
+    let f_low = $ftarget
+  end
+  let tnext = 160e-9 + 6 / f_low
+  let miss = abs(f - $ftarget) / $ftarget
 
   if run = 0
     set v0 = $vnow
     set f0 = "$&f"
     set vnow = "$&vrefavg"
+    let tnext = 120e-9 + 8 / f
   end
 
   if run = 1
-    set v1 = $vnow
-    set f1 = "$&f"
+    set vp = $vnow
+    set fp = "$&f"
     set fvref = "$&f"
     set vref = "$&vrefavg"
-    let dv = $v1 - $v0
+    let dv = $vp - $v0
     let slope = 30e6
     if abs(dv) > 0.02
-      let slope = ($f1 - $f0) / dv
+      let slope = ($fp - $f0) / dv
     end
-    let vn = $v1 + ($ftarget - $f1) / slope
-    if vn > $v1 + 0.2
-      let vn = $v1 + 0.2
+    let vn = $vp + ($ftarget - $fp) / slope
+    if vn > $vp + 0.2
+      let vn = $vp + 0.2
     end
-    if vn < $v1 - 0.2
-      let vn = $v1 - 0.2
-    end
-    set vnow = "$&vn"
-  end
-
-  if run = 2
-    set v2 = $vnow
-    set f2 = "$&f"
-    let slope = ($f2 - $f1) / ($v2 - $v1)
-    let vn = $v2 + ($ftarget - $f2) / slope
-    if vn > $v2 + 0.1
-      let vn = $v2 + 0.1
-    end
-    if vn < $v2 - 0.1
-      let vn = $v2 - 0.1
+    if vn < $vp - 0.2
+      let vn = $vp - 0.2
     end
     set vnow = "$&vn"
   end
 
-  if run = 3
-    set v3 = $vnow
-    set f3 = "$&f"
-    set reset = "$&th"
-    set idd3 = "$&iddavg"
-    let vn = $v3 + 0.03
-    set vnow = "$&vn"
-  end
+  if run > 1
+    if gain_next
+      set vg = $vnow
+      set fg = "$&f"
+      let searching = 0
+    else
+      set vs = $vnow
+      set fs = "$&f"
+      set reset = "$&th"
+      set idds = "$&iddavg"
+      let steps = steps + 1
 
-  if run = 4
-    set v4 = $vnow
-    set f4 = "$&f"
+      * The gain run follows a step within 0.5 % of 16 MHz, or the second
+      if (miss < 0.005) | (steps > 1)
+        let gain_next = 1
+        let vn = $vs + 0.03
+      else
+        let slope = ($fs - $fp) / ($vs - $vp)
+        let vn = $vs + ($ftarget - $fs) / slope
+        if vn > $vs + 0.1
+          let vn = $vs + 0.1
+        end
+        if vn < $vs - 0.1
+          let vn = $vs - 0.1
+        end
+      end
+      set vp = $vs
+      set fp = "$&f"
+      set vnow = "$&vn"
+    end
   end
+  set tstop = "$&tnext"
   let run = run + 1
 end
 
 * ---------------------------------------------------------------- gain and lock voltage
-let kvco = ($f4 - $f3) / ($v4 - $v3)
+let kvco = ($fg - $fs) / ($vg - $vs)
 if kvco <= 0
-  echo "tune_search: OSC does not rise in frequency from $v3 to $v4 V"
+  echo "tune_search: OSC does not rise in frequency from $vs to $vg V"
   quit 1
 end
-let vctrl_16m_v = $v3 + ($ftarget - $f3) / kvco
-if abs(vctrl_16m_v - $v3) > 0.03
+let vctrl_16m_v = $vs + ($ftarget - $fs) / kvco
+if abs(vctrl_16m_v - $vs) > 0.03
   echo "tune_search: 16 MHz is out of reach, extrapolated to $&vctrl_16m_v V"
   quit 1
 end
@@ -106,7 +127,7 @@ let kvco_mhz_per_v = kvco / 1e6
 let f_vref_mhz = $fvref / 1e6
 let vref_v = $vref
 let reset_ns = $reset * 1e9
-let idd_ua = -$idd3 * 1e6
+let idd_ua = -$idds * 1e6
 print vctrl_16m_v
 print f_vref_mhz
 print kvco_mhz_per_v

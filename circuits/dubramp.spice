@@ -5,7 +5,7 @@
 .subckt dubramp VDD VSS REF EN CLK CLK_READY
 
 * ---------------------------------------------------------------- control
-xctrl VDD VSS REF EN BIAS_OK BUSY CLK_ON REFI PRE RUN HOLD SLP PD OFF dubramp_ctrl
+xctrl VDD VSS REF EN BIAS_OK BUSY CLK_ON SLIP CLK_READY REFI PRE RUN HOLD SLP PD OFF dubramp_ctrl
 
 * ---------------------------------------------------------------- reference
 xbias VDD VSS PD IB_SAW IB_CP IB_LPF BIAS_OK dubramp_bias

@@ -269,3 +269,134 @@ the locked corners do not reach (doc/crossed.rst).
        (doc/attempts.rst, section 5) or a pump current that follows the
        ramp current. Listed in signoff/pending.
      - ``make crossed`` (pm at ss_rc_low)
+
+5 Second release plan
+=====================
+
+The plan of the second release was reviewed by hand against the landed
+netlists. Its findings are entered here with the design's answer and the
+run that covers it. Findings that belong to later steps of the release are
+listed with the step that carries them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An extra REF edge shortens the period in progress by 6 to 7 %, and
+       the gate closing on OSC's falling edges delivers it and one more
+       pulse.
+     - critical
+     - The gate closes through a latch that is open only while OSC and CLK
+       are both low, on CLK_READY itself, within the compare that slips.
+     - ``loop`` at every corner, rows slip_period and slip_runt, judged on
+       every delivered period from the disturbing edge on
+   * - P2
+     - Neither a narrow release window nor a lower loop gain met both the
+       wake and the cold lock.
+     - high
+     - Open. The narrow window with the VCTRL steps netting within 1 mV
+       belongs to the loop-dynamics step of the release.
+     - not yet run; listed in signoff/pending
+   * - P3
+     - A down-spread by ramp taps must wrap, and each wrap steps the phase.
+     - high
+     - Open. The centred spread of the spread-spectrum step.
+     - not yet run; listed in signoff/pending
+   * - P4
+     - With a 50 % duty CLK the gate still timing on OSC would cut pulses.
+     - high
+     - The latch already times on NOR(OSC, CLK), the delivered clock's low
+       phase. The duty change itself is open.
+     - ``gate``, ``gate_off``; the duty rows are listed in signoff/pending
+   * - P5
+     - Separate slip benches would add over 100 core-minutes to a budget
+       already spent.
+     - high
+     - The slip cases continue the loop bench's locked record, and the wake
+       and sleep records are cut to what they measure.
+     - the CPU time of the clean-clone CI run, in doc/attempts.rst
+       section 6; ci_time and sim_cpu_budget in signoff/pending while over
+       the budget
+   * - P6
+     - A narrow release window can be held off by noise that no transient
+       shows.
+     - medium
+     - Open, with P2.
+     - not yet run; listed in signoff/pending
+
+6 Built macro
+=============
+
+The macro as landed with its model and datasheet was reviewed against the
+specification and against what a microcontroller's clock controller will do
+to it, with held-out runs at tt. Each finding is listed with its fix or the
+reason it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A lost or extra REF edge left CLK_READY high over a collapsing
+       VCTRL and periods from 41.2 to 76.6 ns.
+     - critical
+     - A fault flop in ctrl, set by SLIP while CLK_READY is high, isolates
+       the pump and drops RUN within the compare; the gate's latch closes
+       in the same low phase; the next REF edge re-arms the release flops
+       (doc/failures/slip_ready_held.rst).
+     - ``loop`` at every corner continues its locked record with REF
+       stopped for 2 us and one extra REF pulse (rows slip_ready_fall,
+       slip_period, slip_runt, slip_vctrl_held, slip_rerelease)
+   * - M2
+     - With the oscillator stopped, EN falling left CLK_ON high, PD low and
+       136.3 uA flowing.
+     - high
+     - The gate's latch needs no OSC edge to close
+       (doc/failures/gate_stopped_osc.rst).
+     - ``gate_off`` at every corner (gate_off_clk_on) and at tt, 85 C
+       (gate_off_sleep_current); planted fault clkout_close_on_osc
+   * - M3
+     - CLK is a 5 to 9 ns pulse, a duty of 8 to 14 %.
+     - high
+     - Open: the second comparator of the duty step.
+     - listed in signoff/pending
+   * - M4
+     - 39.3 deg of phase margin at ss with low R and C, 1.5 V, -40 C.
+     - high
+     - Open: the loop-dynamics step, with the pump.
+     - ``make crossed``; listed in signoff/pending
+   * - M5
+     - CLK_READY rises while the period still jumps (1.51 % just after it).
+     - medium
+     - Open: the narrow release window of the loop-dynamics step. The loop
+       bench still measures the spread from 2 us after CLK_READY.
+     - listed in signoff/pending
+   * - M6
+     - The pump's match row has been pending for two releases.
+     - medium
+     - Open: the pump's redesign.
+     - ``match`` (pump_match), listed in signoff/pending
+   * - M7
+     - CI took 90 to 116 minutes on eight cores and 771 core-minutes.
+     - high
+     - The wake and sleep records are cut, the tuning search and the match
+       record are shorter, and the slip cases continue the loop record.
+     - the clean-clone CI run's wall and CPU time, doc/attempts.rst
+       section 6; ci_time and sim_cpu_budget in signoff/pending while over
+       the budget
+   * - M8
+     - Device noise gives about 215 ps rms of cycle-to-cycle jitter.
+     - low
+     - Open: a filter on VTH with the saw's next drawing.
+     - ``make jitter``; noise_jitter_budget in signoff/pending
