@@ -134,13 +134,10 @@ crossed: build layout
 	done; [ -z "$$failed" ] || { echo "crossed: missed at$$failed"; exit 1; }
 
 # The .noise estimate of cycle-to-cycle jitter at every corner, for the
-# stretch row noise_jitter. It runs outside CI, which it would take past its
-# time limit, on a copy of the configuration with the jitter bench added.
+# stretch row noise_jitter, which CI also runs
 jitter: build layout
 	mkdir -p build/jitter
-	cp signoff/dubramp.toml build/jitter/dubramp.toml
-	printf '\n[[bench]]\nname    = "jitter"\ndeck    = "benches/jitter.sp"\nminutes = 90\n' >> build/jitter/dubramp.toml
-	$(SIGNOFF) sim -j 3 --out build/jitter/run build/jitter/dubramp.toml jitter > build/jitter/jitter.log 2>&1; \
+	$(SIGNOFF) sim -j 3 --out build/jitter/run signoff/dubramp.toml jitter > build/jitter/jitter.log 2>&1; \
 	  status=$$?; cat build/jitter/jitter.log; exit $$status
 
 # Long records of the real-number model at every corner: wake after 1 ms

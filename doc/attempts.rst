@@ -245,3 +245,59 @@ fidelity, crossed-corner and CI runs recorded for this issue were all made
 on the present pump. A pump current that follows the ramp current, from a
 copy of the V-to-I pair, would make the loop gain follow R_F/R_S alone; it
 has not been tried.
+
+6 Simulation budget
+===================
+
+The second release budgets CI at 45 minutes on eight cores and the sum of
+the simulations' CPU time at 300 core-minutes, and aims at 30 minutes and
+240. The first release's last clean-clone CI, of commit 4545493 with four
+runs a core, took 6960 s and 771 core-minutes of ngspice by a sample of
+every process every 10 s (loop 240, wake 192, model 115, tune 99, match 50,
+sleep 25). Each attempt is listed with the run that measured it. The CPU
+figures below come from ``tools/cpu_sample.py``, which samples every
+ngspice run that CI starts each 2 s, so they are a floor; the ``time`` of
+the whole ``.ci/run``, with Magic, Yosys and OpenROAD, is given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - ``set xtrtol`` at 2, 3 and 5 in copies of the configuration, the
+       loop at tt (``signoff sim ... loop --corner tt --at vdd=1.8``)
+       against xtrtol 1 and against chgtol=1e-16, with the flop record
+       searched for edges with no cause.
+     - Not taken. xtrtol 3 and 5 lost lock (the divider divided by three,
+       CLK had a 1.88 us gap, 44 and 113 flop edges with no cause). xtrtol
+       2 held every figure to the extra REF pulse, where the slip fault,
+       then a flop, let go with no REFI edge and VCTRL came back 2.54 mV
+       off, for a saving of 1.25 times (13.5 against 16.8 CPU minutes).
+   * - 2
+     - Records cut to what they measure: the wake locks from near the
+       corner's lock voltage and sleeps 8 cycles after CLK_READY, and ends
+       1 us after CLK_READY returns; the sleep bench sleeps after two
+       reference cycles of RUN; the tuning search starts at 0.9 V and
+       takes a second secant step only when the first lands more than
+       0.5 % from 16 MHz; the match record ends at 730 ns. One run a core,
+       with the long transient runs first. The slip cases continue the
+       loop's locked record (about 7 us more at each corner).
+     - ``bash .ci/run`` on a clean clone of commit bfa494b, an empty HOME
+       and CI=true: 24.5 minutes on eight cores, 172.1 core-minutes of
+       ngspice in 209 runs, 176.1 CPU minutes for the whole run. By bench:
+       loop 78.2 (slow 22.1, fast 20.4, tt 18.2, slow at 1.4 V 17.6),
+       model 27.0, wake 24.6, tune 17.4 and 1.4 for the drawn core, match
+       7.5, bias 4.0, pm 3.5, gate_off 3.2, planted faults 2.9, sleep 1.5,
+       gate 0.7. Both budgets and both aims are met.
+
+The loop at tt took 18.2 CPU minutes in that run and 17.4 in ``signoff
+sim`` beside six other runs, for a record of 19.3 us, against about 50 for
+the 12.2 us record of commit 4545493 in the review's measure. The circuits,
+the number of runs a core and the machine all differ between the two, and
+which of them accounts for the difference was not isolated. On the same
+circuits, the cut records saved about 40 % of a wake run and 70 % of a
+sleep run in ``signoff sim`` (wake at tt and 85 C 690 against 1187 CPU
+seconds, sleep 115 against 391).

@@ -50,7 +50,9 @@ VSS        ground
 REF        input      4 MHz CMOS reference
 EN         input      high runs, low sleeps; asynchronous
 CLK        output     16 MHz pulses, low while CLK_READY is low
-CLK_READY  output     high after four consecutive agreeing reference cycles
+CLK_READY  output     high after four consecutive agreeing reference
+                      cycles; low within one reference period of a lost or
+                      extra REF edge
 =========  =========  ======================================================
 
 3 Operating conditions
@@ -79,9 +81,8 @@ saw core is drawn, and every bench simulates its extracted netlist
 estimated wire loads. The source column says whether a figure comes from
 the transistors (extracted saw with schematic blocks) or from the
 real-number model. Figures marked (A) come from ``bash .ci/run`` on a clean
-clone of commit db5fb12, whose circuits, model and logic are those of this
-release; figures marked (B) come from the ``signoff sim`` runs named in the
-notes below the
+clone of commit @RUN@, whose circuits, model and logic are those of this
+release; figures marked (B) come from the runs named in the notes below the
 table.
 
 .. list-table::
@@ -97,7 +98,7 @@ table.
    * - Locked frequency error, 20 reference cycles (%)
      - 0.3 max
      - 0.0052 (A)
-     - 0.0011 (A)
+     - 0.0009 (A)
      - 0.0012 (A)
      - transistors
    * - Enable to CLK_READY, filter discharged (cycles)
@@ -108,13 +109,13 @@ table.
      - transistors
    * - Cycle-to-cycle period spread in lock (%)
      - 1.5 max
-     - 0.51 (A)
+     - 0.50 (A)
      - 0.12 (A)
-     - 0.32 (A)
+     - 0.30 (A)
      - transistors
    * - Running current, 1.8 V, 27 C (uA)
      - 300 max
-     - 165.2 (A)
+     - 166.0 (A)
      -
      -
      - transistors
@@ -150,8 +151,8 @@ table.
      - transistors
    * - Reference current settled within 1 % (ns)
      - 100 max
-     - 46.3 (A)
-     - 57.7 (A)
+     - 46.4 (A)
+     - 57.8 (A)
      - 39.6 (A)
      - transistors
    * - Model lock time against the transistors (%)
@@ -175,7 +176,7 @@ table.
    * - Lock at 1.4 V (stretch, %)
      - 0.3 max
      -
-     - 0.0044 (A)
+     - 0.0043 (A)
      -
      - transistors
    * - VCTRL droop in 1 ms asleep, 85 C (stretch, mV)
@@ -205,21 +206,33 @@ The project holds the blocks to rows of its own as well, listed below.
      - Source
    * - RUN after IB settles, EN and 1 us supply ramp (ns)
      - 0 min
-     - 404.6 (A)
+     - 404.5 (A)
      - 616.6 (A)
-     - 411.1 (A)
+     - 411.0 (A)
      - transistors
    * - CLK at power-up before CLK_READY (V)
      - 0.2 max
-     - 0.112 (A)
-     - 0.143 (A)
-     - 0.087 (A)
+     - 0.137 (A)
+     - 0.164 (A)
+     - 0.115 (A)
      - transistors
    * - Runts with CLK_READY switching at OSC's edges
      - 0
      - 0 (A)
      - 0 (A)
      - 0 (A)
+     - transistors
+   * - CLK_ON low after EN falls, oscillator stopped (ns)
+     - 1000 max
+     - 2.39 (A)
+     - 3.51 (A)
+     - 2.08 (A)
+     - transistors
+   * - Supply current 1 us after EN falls, oscillator stopped, 85 C (uA)
+     - 0.5 max
+     - 0.0133 (A)
+     -
+     -
      - transistors
    * - VCTRL at 16 MHz, nominal devices (V)
      - 0.45 to 1.05
@@ -235,9 +248,9 @@ The project holds the blocks to rows of its own as well, listed below.
      - transistors, not met
    * - Loop filter zero, 1/(2 pi R_F C1) (kHz)
      - 50 to 120
-     - 80.33 (B)
-     - 65.25 (B)
-     - 102.27 (B)
+     - 80.33 (A)
+     - 65.25 (A)
+     - 102.27 (A)
      - transistors
    * - Lock window less the reset pulse, 30 samples (ns)
      - 1.5 min
@@ -245,14 +258,42 @@ The project holds the blocks to rows of its own as well, listed below.
      - 7.26 (A)
      - 3.06 (A)
      - transistors
+   * - CLK_READY low after a lost or an extra REF edge (ns)
+     - 250 max
+     - 8.00, 7.84 (A)
+     - 14.03, 13.17 (A)
+     - 6.03, 6.05 (A)
+     - transistors
+   * - Delivered CLK period off the locked mean, from the disturbing edge on (%)
+     - 1.5 max
+     - 0.15, 0.41 (A)
+     - 0.29, 0.43 (A)
+     - 0.13, 0.45 (A)
+     - transistors
+   * - Runts across both disturbances
+     - 0
+     - 0 (A)
+     - 0 (A)
+     - 0 (A)
+     - transistors
+   * - VCTRL when RUN rises again, less its value before (mV)
+     - -2 to 2
+     - 1.10, 0.52 (A)
+     - 0.27, 0.54 (A)
+     - 1.67, 1.20 (A)
+     - transistors
+   * - CLK_READY after the first REF edge back (cycles)
+     - 16 max
+     - 6.01, 6.01 (A)
+     - 6.01, 6.01 (A)
+     - 6.01, 6.01 (A)
+     - transistors
 
-(B) ``signoff sim signoff/dubramp.toml lpf --corner C`` on this tree, for
-the filter bench, which came after run (A), and the runs on patched copies
-of this tree named in the text. (R) ``make model-records``
-on the parameters that the model bench of run (A) wrote. The jitter bench
-ran in run (A); it has since moved to ``make jitter``, outside CI, because
-CI ran 121 minutes against a limit of 120 (section 13). The plots are drawn
-by ``doc/plots.py`` from the folder of run (A) and the records (R).
+Where a cell holds two figures, the first is for REF stopped low for 2 us
+and the second for one extra 20 ns REF pulse (section 5.3). (B) the runs on
+patched copies of this tree named in the text. (R) ``make model-records`` on the parameters that the model bench of run
+(A) wrote. The plots are drawn by ``doc/plots.py`` from the folder of run
+(A) and the records (R).
 
 5 Sequences
 ===========
@@ -282,13 +323,13 @@ The timing of these steps at each corner is given below.
      - slow
      - fast
    * - Reference current settled after EN (ns)
-     - 46.3 (A)
-     - 57.7 (A)
+     - 46.4 (A)
+     - 57.8 (A)
      - 39.6 (A)
    * - RUN after IB settled, least over EN and supply ramp (ns)
-     - 404.6 (A)
+     - 404.5 (A)
      - 616.6 (A)
-     - 411.1 (A)
+     - 411.0 (A)
    * - CLK_READY after EN, filter discharged (cycles)
      - 19.4 (A)
      - 27.4 (A)
@@ -339,8 +380,73 @@ The wake figures below are at 85 C at every corner.
      - 0.129 (R)
 
 The sleep current at 1.8 V, 85 C and tt is 0.0052 uA (A). The enable phase
-sweep (``make en-phase``, ten phases of EN against the reference at slow and
-85 C) gave at most 6.76 cycles from EN to CLK_READY with no runt.
+sweep (``make en-phase`` on the circuits of commit e4482d0, ten phases of EN
+against the reference at slow and 85 C) gave at most 6.76 cycles from EN to
+CLK_READY with no runt.
+
+The output gate closes through a latch that is transparent whenever OSC
+and CLK are both low, so EN falling reaches the sleep current even when the
+oscillator has stopped, for example with a stalled ramp. With OSC held low
+before EN falls, CLK_ON fell 2.39, 3.51 and 2.08 ns after EN at tt, slow
+and fast, and the supply current 1 us later was 0.0133 uA at tt and 85 C
+(A, bench gate_off).
+
+5.3 Reference disturbances
+--------------------------
+
+Once CLK_READY has risen, a compare outside the lock window can only come
+from a disturbance of the reference: REF stopped high or low, a missing or
+extra edge, or a phase step. The window flops raise SLIP W after the edge,
+and SLIP with CLK_READY high sets a fault latch in ctrl within that compare.
+The fault isolates the pump as asleep and drops RUN, which clears the
+detector and the lock detector, so CLK_READY falls. The output gate's latch
+closes in the same low phase of the clock, so the period that the
+disturbance shortened or stretched is not delivered, and HOLD then stops
+the ramp with the bias left running. The next rising reference edge clears
+the fault, the release flops re-arm as at a wake, and the ramp and divider
+restart together on a reference edge. With REF still absent the macro
+waits with VCTRL held. Before CLK_READY has risen, slips are part of
+acquisition and change nothing.
+
+The loop bench continues its locked record with REF stopped low for 2 us
+and, once CLK_READY is back, one extra 20 ns REF pulse 155 ns after a
+rising edge. The figures are listed below for both cases (A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure, REF lost / extra pulse
+     - tt
+     - slow
+     - fast
+   * - CLK_READY low after the disturbing edge (ns)
+     - 8.00 / 7.84
+     - 14.03 / 13.17
+     - 6.03 / 6.05
+   * - Largest delivered period off the locked mean (%)
+     - 0.15 / 0.41
+     - 0.29 / 0.43
+     - 0.13 / 0.45
+   * - VCTRL when RUN rises again, less its value 5 ns before (mV)
+     - 1.10 / 0.52
+     - 0.27 / 0.54
+     - 1.67 / 1.20
+   * - CLK_READY after the first REF edge back (cycles)
+     - 6.01 / 6.01
+     - 6.01 / 6.01
+     - 6.01 / 6.01
+   * - Runt pulses over both cases
+     - 0
+     - 0
+     - 0
+
+The VCTRL figure includes the drop across R_F that the running ramp draws
+in lock, 1 to 3 mV, which is gone while the ramp is held, so it overstates
+the charge lost. The re-release counts the fault's clear, the preset flop
+and RUN, 1.5 cycles, before the four agreeing compares, and is given 16
+cycles in place of the wake's 8 because the charge that the slipped compare
+moved drifts the restarted phase.
 
 6 Loop dynamics
 ===============
@@ -399,17 +505,17 @@ wake bench's record at 85 C (A), as the runt count's reference.
      - slow
      - fast
    * - High time (ns)
-     - 6.80
-     - 8.69
-     - 5.12
+     - 6.86
+     - 8.82
+     - 5.17
    * - Low time (ns)
-     - 55.70
-     - 53.82
-     - 57.34
+     - 55.62
+     - 53.75
+     - 57.31
    * - Duty cycle (%)
-     - 10.9
-     - 13.9
-     - 8.2
+     - 11.0
+     - 14.1
+     - 8.3
 
 A block that needs a 50 % duty cycle divides CLK by two.
 
@@ -617,7 +723,7 @@ are
    sigma_cc^2 = integral S_e 4 sin^2(pi f T) df / (I_R / C_R)^2
 
 The figures below come from the jitter bench at each corner in run (A);
-``make jitter`` runs it again. The shares are of the cycle-to-cycle variance, and the
+``make jitter`` runs it alone. The shares are of the cycle-to-cycle variance, and the
 negative share is the cancelled bias noise.
 
 .. list-table::
@@ -633,7 +739,7 @@ negative share is the cancelled bias noise.
      - 193.9
      - 225.5
    * - Period jitter (ps rms)
-     - 166.3
+     - 166.2
      - 148.3
      - 176.8
    * - Threshold share (%)
@@ -730,17 +836,24 @@ Each stands in ``signoff/pending``, which CI prints, with its reason, and
      - 215 ps rms at tt, against 20
      - A stretch row with no limit; a VTH filter needs the saw redrawn.
    * - Slow supply ramps
-     - met on 20 us and 100 us ramps outside CI
+     - met on 20 us and 100 us ramps outside CI, on the circuits of commit
+       e4482d0
      - CI judges power-up on a 1 us ramp only, since a 100 us ramp runs the
-       loop for 7 to 31 us.
-   * - CI time
-     - 121 minutes on eight cores (run A)
-     - against an aim of 30 minutes and a limit of 120. The loop, wake and
-       model benches take most of it. Since run (A) the benches run four a
-       core, the planted filter fault is judged by the filter bench in
-       seconds, and the jitter bench runs outside CI; CI has not been run
-       again with these changes.
-   * - Jitter bench in CI
-     - run (A) only
-     - ``make jitter`` runs it, since CI would otherwise pass its limit; the
-       stretch row noise_jitter then has no figure in CI.
+       loop for 7 to 31 us; ``make slow-ramp`` has not been rerun since the
+       fault latch and the latch gate changed ctrl and clkout.
+   * - CLK duty cycle
+     - 8 to 14 %
+     - CLK is the ramp's reset pulse; the second comparator that ends it
+       near the middle of the ramp's fall is not built.
+   * - Second output range and spread spectrum
+     - not built
+     - The 8 MHz range (RANGE pin) and the spread-spectrum modulation of
+       the divider (SSC pin) are later work of the specification.
+   * - Release within the spread
+     - 1.51 % just after CLK_READY at tt
+     - The loop bench measures the spread from 2 us after CLK_READY; the
+       narrow release window is not built.
+   * - Crossings of the corner ranges in CI
+     - ``make crossed`` only
+     - A configuration of the seven crossings with the phase-margin and
+       lock-voltage rows is not built.

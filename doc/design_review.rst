@@ -320,9 +320,9 @@ listed with the step that carries them.
      - high
      - The slip cases continue the loop bench's locked record, and the wake
        and sleep records are cut to what they measure.
-     - the CPU time of the clean-clone CI run, in doc/attempts.rst
-       section 6; ci_time and sim_cpu_budget in signoff/pending while over
-       the budget
+     - the CPU time of the clean-clone CI run of commit bfa494b: 172.1
+       core-minutes of ngspice against 300, 24.5 minutes on eight cores
+       against 45 (doc/attempts.rst section 6)
    * - P6
      - A narrow release window can be held off by noise that no transient
        shows.
@@ -392,9 +392,8 @@ reason it is still open.
      - high
      - The wake and sleep records are cut, the tuning search and the match
        record are shorter, and the slip cases continue the loop record.
-     - the clean-clone CI run's wall and CPU time, doc/attempts.rst
-       section 6; ci_time and sim_cpu_budget in signoff/pending while over
-       the budget
+     - the clean-clone CI run of commit bfa494b: 24.5 minutes on eight
+       cores and 172.1 core-minutes of ngspice (doc/attempts.rst section 6)
    * - M8
      - Device noise gives about 215 ps rms of cycle-to-cycle jitter.
      - low

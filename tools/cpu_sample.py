@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------------
 # cpu_sample.py    CPU minutes of every ngspice run, sampled from /proc
 # ----------------------------------------------------------------------------
-"""Sample every ngspice process each few seconds until the watched command
-ends, and print the CPU minutes of each run folder and of each bench.
+"""Sample every ngspice process that the watched command starts, each few
+seconds until it ends, and print the CPU minutes of each run folder and of
+each bench.
 
     python3 tools/cpu_sample.py OUT.csv -- make test
 
@@ -21,23 +22,37 @@ INTERVAL_S = 2.0
 TICK = os.sysconf("SC_CLK_TCK")
 
 
-def ngspice_runs():
-    runs = {}
+def ngspice_runs(root):
+    """CPU seconds of every ngspice process that descends from root."""
+    parents, stats, argvs = {}, {}, {}
     for pid in os.listdir("/proc"):
         if not pid.isdigit():
             continue
         try:
-            with open(f"/proc/{pid}/cmdline", "rb") as handle:
-                argv = handle.read().split(b"\0")
-            if not argv or not argv[0].endswith(b"ngspice"):
-                continue
             with open(f"/proc/{pid}/stat") as handle:
                 fields = handle.read().rsplit(")", 1)[1].split()
+            with open(f"/proc/{pid}/cmdline", "rb") as handle:
+                argvs[pid] = handle.read().split(b"\0")
         except OSError:
+            continue
+        parents[pid] = fields[1]
+        stats[pid] = (int(fields[11]) + int(fields[12])) / TICK
+
+    def descends(pid):
+        seen = 0
+        while pid in parents and seen < 64:
+            if pid == root:
+                return True
+            pid, seen = parents[pid], seen + 1
+        return False
+
+    runs = {}
+    for pid, argv in argvs.items():
+        if not argv or not argv[0].endswith(b"ngspice") or not descends(pid):
             continue
         deck = next((a.decode() for a in argv[1:] if a.endswith(b".sp")), "")
         folder = os.path.dirname(deck) or f"pid {pid}"
-        runs[(pid, folder)] = (int(fields[11]) + int(fields[12])) / TICK
+        runs[(pid, folder)] = stats[pid]
     return runs
 
 
@@ -58,7 +73,7 @@ def main():
     child = subprocess.Popen(command)
     seconds = {}
     while child.poll() is None:
-        for key, cpu in ngspice_runs().items():
+        for key, cpu in ngspice_runs(str(child.pid)).items():
             seconds[key] = max(seconds.get(key, 0.0), cpu)
         time.sleep(INTERVAL_S)
     wall = time.time() - started

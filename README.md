@@ -41,18 +41,17 @@ The macro has six pins, listed in the following table.
 | REF       | input     | 4 MHz CMOS reference                               |
 | EN        | input     | high runs, low sleeps, asynchronous                |
 | CLK       | output    | 16 MHz pulses, low until CLK_READY, four clkbuf_4 loads |
-| CLK_READY | output    | high after four agreeing reference cycles          |
+| CLK_READY | output    | high after four agreeing reference cycles, low within one reference period of a lost or extra REF edge |
 
 ## 2 Results
 
 The saw core is drawn (layout/saw.tcl) and every bench of
 `signoff/dubramp.toml` simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. Figures marked CI
-come from `bash .ci/run` on a clean clone of commit db5fb12 (an empty HOME,
-CI=true, 121 minutes 17 seconds on eight cores), whose figures of the earlier
-rows equal those of the runs of commits e2973a2 and a9a4c03. The other cells name the run
-that made them. Rows that are not met stand in `signoff/pending`, with their
-reasons.
+come from `bash .ci/run` on a clean clone of commit @RUN@ (an empty HOME,
+CI=true, @WALL@ on eight cores, @CPU@ core-minutes of ngspice). The
+other cells name the run that made them. Rows that are not met stand in
+`signoff/pending`, with their reasons.
 
 The following table gives each row of the specification and the project's
 own rows, with the bench that measured it. The wake and sleep rows, and the
@@ -60,45 +59,58 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
-| Locked frequency error, 20 reference cycles | 0.3 % | 0.0052 (CI) | 0.0011 (CI) | 0.0012 (CI) | loop |
+| Locked frequency error, 20 reference cycles | 0.3 % | 0.0052 (CI) | 0.0009 (CI) | 0.0012 (CI) | loop |
 | Enable to CLK_READY, filter discharged | 40 cycles | 19.4 (CI) | 27.4 (CI) | 31.4 (CI) | loop |
-| Cycle-to-cycle period spread | 1.5 % | 0.51 (CI) | 0.12 (CI) | 0.32 (CI) | loop |
-| Running current, 1.8 V, 27 C | 300 uA | 165.2 (CI) | | | loop |
+| Cycle-to-cycle period spread | 1.5 % | 0.50 (CI) | 0.12 (CI) | 0.30 (CI) | loop |
+| Running current, 1.8 V, 27 C | 300 uA | 166.0 (CI) | | | loop |
 | Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | 6.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
 | Runt pulses across sleep and wake, 85 C | 0 | 0 (CI) | 0 (CI) | 0 (CI) | wake |
 | Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0052 (CI) | | | sleep |
 | VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.8665 to 0.9684 (CI) | | tune |
 | Phase margin with the sampling delay | 45 deg min | 57.3 (CI) | 61.1 (CI) | 51.2 (CI) | pm |
-| Reference settled within 1 % | 100 ns | 46.3 (CI) | 57.7 (CI) | 39.6 (CI) | bias |
+| Reference settled within 1 % | 100 ns | 46.4 (CI) | 57.8 (CI) | 39.6 (CI) | bias |
 | Model lock time against transistors | 10 % | 0.03 (CI) | 0.03 (CI) | 0.02 (CI) | model |
 | Lock detector bench failures, unknowns after reset, route violations | 0 | 0, 0, 0 (CI) | | | lockdet_* |
 | Lock detector worst setup and hold slack, slow and fast, 5 % derate | 0 ns min | 122.49, 0.20 (CI) | | | lockdet_flow |
-| Lock at 1.4 V (stretch) | 0.3 % | | 0.0044 (CI) | | loop |
+| Lock at 1.4 V (stretch) | 0.3 % | | 0.0043 (CI) | | loop |
 | VCTRL droop in 1 ms asleep (stretch) | 5 mV | | | 0.13 (CI) | droop |
-| Cycle-to-cycle jitter, .noise estimate (stretch) | reported | 215.0 ps (CI) | 193.9 ps (CI) | 225.5 ps (CI) | jitter, now `make jitter` |
-| RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 404.6 (CI) | 616.6 (CI) | 411.1 (CI) | bias |
-| CLK at power-up before CLK_READY (own) | 0.2 V | 0.112 (CI) | 0.143 (CI) | 0.087 (CI) | bias |
+| Cycle-to-cycle jitter, .noise estimate (stretch) | reported | 215.0 ps (CI) | 193.9 ps (CI) | 225.5 ps (CI) | jitter |
+| RUN after IB settles, EN step and 1 us ramp (own) | 0 ns min | 404.5 (CI) | 616.6 (CI) | 411.0 (CI) | bias |
+| CLK at power-up before CLK_READY (own) | 0.2 V | 0.137 (CI) | 0.164 (CI) | 0.115 (CI) | bias |
 | Runts with CLK_READY at OSC edges (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | gate |
+| CLK_ON low after EN falls, oscillator stopped (own) | 1000 ns | 2.39 (CI) | 3.51 (CI) | 2.08 (CI) | gate_off |
+| Supply current 1 us after EN falls, oscillator stopped, 85 C (own) | 0.5 uA | 0.0133 (CI) | | | gate_off |
 | VCTRL at 16 MHz, nominal devices (own) | 0.45 to 1.05 V | 0.8317 (CI) | 0.9149 (CI) | 0.7483 (CI) | tune |
 | Pump up and down match, 30 samples (own) | 3 % | 8.26, pending (CI) | 11.16, pending (CI) | 6.63, pending (CI) | match |
-| Loop filter zero 1/(2 pi R_F C1) (own) | 50 to 120 kHz | 80.33 (m) | 65.25 (m) | 102.27 (m) | lpf |
+| Loop filter zero 1/(2 pi R_F C1) (own) | 50 to 120 kHz | 80.33 (CI) | 65.25 (CI) | 102.27 (CI) | lpf |
 | Lock window less reset pulse, 30 samples (own) | 1.5 ns min | 4.33 (CI) | 7.26 (CI) | 3.06 (CI) | match |
+| CLK_READY low after a lost or extra REF edge (own) | 250 ns | 8.00, 7.84 (CI) | 14.03, 13.17 (CI) | 6.03, 6.05 (CI) | loop |
+| Delivered period from the disturbing edge on, off the locked mean (own) | 1.5 % | 0.15, 0.41 (CI) | 0.29, 0.43 (CI) | 0.13, 0.45 (CI) | loop |
+| Runts across both disturbances (own) | 0 | 0 (CI) | 0 (CI) | 0 (CI) | loop |
+| VCTRL when RUN rises again, less its value before (own) | -2 to 2 mV | 1.10, 0.52 (CI) | 0.27, 0.54 (CI) | 1.67, 1.20 (CI) | loop |
+| CLK_READY after the first REF edge back (own) | 16 cycles | 6.01, 6.01 (CI) | 6.01, 6.01 (CI) | 6.01, 6.01 (CI) | loop |
 
-(m) `signoff sim signoff/dubramp.toml lpf --corner C` on this tree; the
-filter bench came after the CI run. The jitter bench ran in that CI run and
-has since moved to `make jitter`, because the run took 121 minutes against
-CI's limit of 120. The datasheet, doc/datasheet.rst, gives every figure with
-the run that made it.
+Where a cell holds two figures, the first is for REF stopped low for 2 us
+and the second for one extra 20 ns REF pulse. The saw core's configuration,
+`signoff/dubramp_saw.toml` with its row saw_tuning, ended in SIGNOFF PASS in
+the same CI run, with DRC and LVS clean and an area of 9785 um2. The only
+row missed in CI is the pump's match, which is pending.
 
-The saw core's configuration, `signoff/dubramp_saw.toml` with its row
-saw_tuning, ended in SIGNOFF PASS in the same CI run, with DRC and LVS clean
-and an area of 9785 um2. The two match rows run at every corner in CI.
+Once CLK_READY has risen, a compare outside the lock window can only come
+from a disturbance of the reference. It sets a fault latch in ctrl within
+that compare, which isolates the pump as asleep and drops RUN, so
+CLK_READY falls and the output gate closes through a latch that is open
+only while OSC and CLK are both low. The next rising reference edge clears
+the fault, and the loop is released as at a wake. The same latch closes
+the gate without an OSC edge, so EN falling reaches the sleep current even
+with the oscillator stopped. The VCTRL figure of the slip rows includes
+the drop of 1 to 3 mV across R_F that the running ramp draws in lock and
+that is gone while the ramp is held; C1's own voltage moves by the charge
+of the compare that slipped alone.
 
 The transistor-dependent part of the period is the reset pulse, which the
-tune bench prints as reset_ns, against a 62.5 ns period. On the schematics
-it was 6.9 ns at tt and 9.0 ns at slow with 85 C in this tree's
-`signoff sim ... tune` runs, and 9.5 ns at slow and 5.2 ns at fast in the
-first landing's.
+tune bench prints as reset_ns, against a 62.5 ns period: 6.79, 9.22 and
+5.10 ns at tt, slow and fast in the CI run.
 
 At the crossings of the ranges that the locked corners do not reach
 (`make crossed` on the circuits of commit e4482d0, doc/crossed.rst), every
@@ -107,31 +119,32 @@ and MIM, 1.5 V and -40 C: 39.3 deg against 45, where the oscillator's gain
 is three times that of slow. That case stands in `signoff/pending`.
 
 On slower supply ramps with EN high (`make slow-ramp` on the circuits of
-commit e4482d0, from both states of the release flops), RUN rose 1048.8 to
-1077.5 ns after IB had settled on 20 us ramps at every corner, and 2345.7,
-2200.7 and 3082.6 ns after it on 100 us ramps at slow, tt and fast, with
-CLK at most 0.122 V before CLK_READY. These ramps run outside CI.
+commit e4482d0), RUN rose 1048.8 to 3082.6 ns after IB had settled on 20 us
+and 100 us ramps at every corner, with CLK at most 0.122 V before
+CLK_READY. These ramps run outside CI and have not been rerun since the
+fault latch and the latch gate changed ctrl and clkout.
 
-`make fidelity` (doc/fidelity.rst) reran the loop at every corner and the
-wake at fast with chgtol a decade below CI's, on the same circuits: CLK_READY
-moved by at most 0.00003 cycles and the lock voltage by at most 0.044 mV,
-and no saved flop output changed state without a clock or clear edge.
+@FIDELITY@
 
-The EN phase sweep (`make en-phase`, doc/en_phase.rst) gave at most 6.76
-cycles from EN to CLK_READY at slow and 85 C, with no runt pulse. In the CI
-run's wake bench at 85 C the loop first locked after 16.4, 30.4 and 31.4
-cycles at tt, slow and fast. VCTRL moved 3.0 to 3.1 mV between 5 ns before
-and 1 us after the sleep entry, 0.012, 0.002 and 0.020 mV over the 50 us
-asleep, and -0.18, -0.50 and -0.15 mV at the wake. The macro drew 0.0042,
-0.0021 and 0.014 uA asleep.
+The EN phase sweep (`make en-phase` on the circuits of commit e4482d0,
+doc/en_phase.rst) gave at most 6.76 cycles from EN to CLK_READY at slow and
+85 C, with no runt pulse. In the CI run's wake bench at 85 C, which starts
+near each corner's lock voltage, VCTRL moved 3.01, 3.06 and 3.15 mV at tt,
+slow and fast between 5 ns before and 1 us after the sleep entry, and
+-0.18, -0.50 and -0.15 mV at the wake, and the macro drew 0.0043, 0.0022
+and 0.014 uA asleep.
 
 ## 3 Commands
 
-`make sim` runs the whole loop at the typical corner from a discharged filter
-and prints its lock. `make test` runs everything CI runs: it draws the saw
+`make sim` runs the whole loop at the typical corner from a discharged filter,
+then the reference disturbances, and prints its figures after about 20
+minutes of one core (it says so before it starts). `make test` runs everything CI runs: it draws the saw
 core in Magic, runs the measurement tests in `tests/`, then `signoff run` on
 every configuration in `signoff/`, and it prints `signoff/pending`. `.ci/run`
 installs what is missing and calls `make test`.
+
+`python3 tools/cpu_sample.py OUT.csv -- bash .ci/run` runs CI and prints the
+CPU minutes of every ngspice run it starts, by bench, with its wall time.
 
 Longer design runs stay out of CI, and their results are recorded in `doc/`.
 
@@ -172,3 +185,4 @@ serves:
 | sweeps | the crossed corners of `make crossed` and `crossed_table.py`, which writes their table from its logs |
 | doc | the datasheet and its plots with `plots.py`, which draws them, the design review table, the enable-phase sweep, the crossed corners, the fidelity run, the attempts at missed limits, the design failure notes and the layout picture |
 | tests | measurement cases with known answers, and the planted faults |
+| tools | `cpu_sample.py`, which samples the CPU time of the simulations that a command starts |
