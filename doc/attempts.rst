@@ -293,7 +293,18 @@ the whole ``.ci/run``, with Magic, Yosys and OpenROAD, is given beside it.
        7.5, bias 4.0, pm 3.5, gate_off 3.2, planted faults 2.9, sleep 1.5,
        gate 0.7. Both budgets and both aims are met.
 
-The loop at tt took 18.2 CPU minutes in that run and 17.4 in ``signoff
+The clean-clone CI of commit 69cf902, on the same circuits with the jitter
+bench back in CI, took 30.1 minutes and 209.7 core-minutes of ngspice in
+205 runs (214.0 CPU minutes for the whole run): loop 90.7, model 31.1,
+wake 27.1, tune 21.0 and 1.9 for the drawn core, match 10.9, bias 6.1,
+jitter 5.3, pm 5.1, gate_off 4.1, planted faults 3.8, sleep 1.8, gate 0.9.
+Every figure of both runs was the same. In both, the five runs of ``make
+fidelity`` shared the machine at nice 19 throughout, and in the first a
+few design runs did for its first 15 minutes, so the CPU figures carry
+some of that contention; the second's are about 20 % higher for the same
+runs.
+
+The loop at tt took 18.2 CPU minutes in the first run and 17.4 in ``signoff
 sim`` beside six other runs, for a record of 19.3 us, against about 50 for
 the 12.2 us record of commit 4545493 in the review's measure. The circuits,
 the number of runs a core and the machine all differ between the two, and

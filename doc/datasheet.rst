@@ -81,7 +81,7 @@ saw core is drawn, and every bench simulates its extracted netlist
 estimated wire loads. The source column says whether a figure comes from
 the transistors (extracted saw with schematic blocks) or from the
 real-number model. Figures marked (A) come from ``bash .ci/run`` on a clean
-clone of commit @RUN@, whose circuits, model and logic are those of this
+clone of commit 69cf902, whose circuits, model and logic are those of this
 release; figures marked (B) come from the runs named in the notes below the
 table.
 

@@ -48,8 +48,10 @@ The macro has six pins, listed in the following table.
 The saw core is drawn (layout/saw.tcl) and every bench of
 `signoff/dubramp.toml` simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. Figures marked CI
-come from `bash .ci/run` on a clean clone of commit @RUN@ (an empty HOME,
-CI=true, @WALL@ on eight cores, @CPU@ core-minutes of ngspice). The
+come from `bash .ci/run` on a clean clone of commit 69cf902 (an empty HOME,
+CI=true, 30 minutes 8 seconds on eight cores and 209.7 core-minutes of
+ngspice, with the runs of `make fidelity` sharing the machine at the lowest
+priority; doc/attempts.rst section 6 gives the time of each bench). The
 other cells name the run that made them. Rows that are not met stand in
 `signoff/pending`, with their reasons.
 
@@ -124,7 +126,7 @@ and 100 us ramps at every corner, with CLK at most 0.122 V before
 CLK_READY. These ramps run outside CI and have not been rerun since the
 fault latch and the latch gate changed ctrl and clkout.
 
-@FIDELITY@
+`make fidelity` on the circuits of this release is recorded in doc/fidelity.rst.
 
 The EN phase sweep (`make en-phase` on the circuits of commit e4482d0,
 doc/en_phase.rst) gave at most 6.76 cycles from EN to CLK_READY at slow and
