@@ -132,7 +132,9 @@ if slip_cases
   delete all
   stop when time > $&t_end
   resume
-  if time[length(time)-1] lt t_end
+  * The last saved point may lie a step short of the stop; a record that
+  * restarted from zero lies microseconds short
+  if time[length(time)-1] lt t_end - 10e-9
     echo "loop: the record ended before its last stop"
     quit 1
   end
