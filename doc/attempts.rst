@@ -298,11 +298,15 @@ bench back in CI, took 30.1 minutes and 209.7 core-minutes of ngspice in
 205 runs (214.0 CPU minutes for the whole run): loop 90.7, model 31.1,
 wake 27.1, tune 21.0 and 1.9 for the drawn core, match 10.9, bias 6.1,
 jitter 5.3, pm 5.1, gate_off 4.1, planted faults 3.8, sleep 1.8, gate 0.9.
-Every figure of both runs was the same. In both, the five runs of ``make
-fidelity`` shared the machine at nice 19 throughout, and in the first a
-few design runs did for its first 15 minutes, so the CPU figures carry
-some of that contention; the second's are about 20 % higher for the same
-runs.
+The clean-clone CI of commit 31c9de9, whose only change to a bench is a
+looser check of the loop record's end, took 32.9 minutes and 212.7
+core-minutes of ngspice in 204 runs (216.5 CPU minutes for the whole run),
+with one fidelity run of the loop at slow beside it at normal priority.
+Every figure of the three runs was the same. In the first two, the five
+runs of ``make fidelity`` shared the machine at nice 19 throughout, and in
+the first a few design runs did for its first 15 minutes, so the CPU
+figures carry some of that contention; the second's are about 20 % higher
+than the first's for the same runs.
 
 The loop at tt took 18.2 CPU minutes in the first run and 17.4 in ``signoff
 sim`` beside six other runs, for a record of 19.3 us, against about 50 for

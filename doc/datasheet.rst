@@ -81,7 +81,7 @@ saw core is drawn, and every bench simulates its extracted netlist
 estimated wire loads. The source column says whether a figure comes from
 the transistors (extracted saw with schematic blocks) or from the
 real-number model. Figures marked (A) come from ``bash .ci/run`` on a clean
-clone of commit 69cf902, whose circuits, model and logic are those of this
+clone of commit 31c9de9, whose circuits, model and logic are those of this
 release; figures marked (B) come from the runs named in the notes below the
 table.
 
@@ -291,9 +291,10 @@ The project holds the blocks to rows of its own as well, listed below.
 
 Where a cell holds two figures, the first is for REF stopped low for 2 us
 and the second for one extra 20 ns REF pulse (section 5.3). (B) the runs on
-patched copies of this tree named in the text. (R) ``make model-records`` on the parameters that the model bench of run
-(A) wrote. The plots are drawn by ``doc/plots.py`` from the folder of run
-(A) and the records (R).
+patched copies of this tree named in the text. (R) ``make model-records`` on the parameters that the model bench of the
+CI run of commit bfa494b wrote, which equal those of run (A). The plots are drawn by ``doc/plots.py`` from the folder of the
+clean-clone CI run of commit bfa494b, whose figures are those of run (A),
+and the records (R).
 
 5 Sequences
 ===========

@@ -48,11 +48,13 @@ The macro has six pins, listed in the following table.
 The saw core is drawn (layout/saw.tcl) and every bench of
 `signoff/dubramp.toml` simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. Figures marked CI
-come from `bash .ci/run` on a clean clone of commit 69cf902 (an empty HOME,
-CI=true, 30 minutes 8 seconds on eight cores and 209.7 core-minutes of
-ngspice, with the runs of `make fidelity` sharing the machine at the lowest
-priority; doc/attempts.rst section 6 gives the time of each bench). The
-other cells name the run that made them. Rows that are not met stand in
+come from `bash .ci/run` on a clean clone of commit 31c9de9 (an empty HOME,
+CI=true, 32 minutes 52 seconds on eight cores and 212.7 core-minutes of
+ngspice, with one run of `make fidelity` sharing the machine); the run of
+commit 69cf902, whose circuits and benches differ only in a check of the
+loop record's end, gave every figure the same in 30 minutes 8 seconds and
+209.7 core-minutes, and doc/attempts.rst section 6 gives the time of each
+bench. The other cells name the run that made them. Rows that are not met stand in
 `signoff/pending`, with their reasons.
 
 The following table gives each row of the specification and the project's
