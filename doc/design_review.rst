@@ -357,7 +357,9 @@ reason it is still open.
        (doc/failures/slip_ready_held.rst).
      - ``loop`` at every corner continues its locked record with REF
        stopped for 2 us and one extra REF pulse (rows slip_ready_fall,
-       slip_period, slip_runt, slip_vctrl_held, slip_rerelease)
+       slip_period, slip_runt, slip_vctrl_held, slip_rerelease);
+       ``make fidelity`` reruns them with chgtol a decade lower
+       (doc/fidelity.rst)
    * - M2
      - With the oscillator stopped, EN falling left CLK_ON high, PD low and
        136.3 uA flowing.

@@ -54,7 +54,11 @@ CI's, are listed below.
      - 0.83182 / 0.83185
      - 0
    * - loop slow
-     - @SLOW_LOCK@
+     - 27.408 / 27.408
+     - 0.0010 / 0.0009
+     - 0.122 / 0.117
+     - 0.91581 / 0.91577
+     - 0
    * - loop fast
      - 31.406 / 31.406
      - 0.0012 / 0.0012
@@ -87,7 +91,11 @@ below, REF lost and then the extra pulse in each cell.
      - 6.01, 6.01 / 6.01, 6.01
      - 0 / 0
    * - loop slow
-     - @SLOW_SLIP@
+     - 14.05, 13.17 / 14.03, 13.17
+     - 0.27, 0.43 / 0.29, 0.43
+     - 0.27, 0.54 / 0.27, 0.54
+     - 6.01, 6.01 / 6.01, 6.01
+     - 0 / 0
    * - loop fast
      - 6.03, 6.05 / 6.03, 6.05
      - 0.11, 0.35 / 0.13, 0.45
@@ -126,4 +134,13 @@ The targets were CLK_READY within one cycle of CI's, every other figure
 within its limit in both, the lock voltage within 2 mV of CI's, and no flop
 edge without a cause.
 
-@VERDICT@
+Every target held. CLK_READY moved by at most 0.00003 cycles, the lock
+voltage by at most 0.04 mV (slow), the frequency error by at most 0.0003 %
+and the period spread by at most 0.014 % of the period. In the
+disturbances, CLK_READY fell within 0.02 ns of CI's, every re-release came
+on the same reference edge, and the largest differences were at fast after
+the extra pulse: 0.36 mV in the VCTRL figure (0.85 against 1.20 mV) and
+0.10 % in the period figure, both well inside their rows. No saved flop or
+latch output changed state without a cause in any record, so the CI
+settings stand. The CI records keep no flop outputs, so the search ran on
+the fidelity records only.

@@ -128,7 +128,12 @@ and 100 us ramps at every corner, with CLK at most 0.122 V before
 CLK_READY. These ramps run outside CI and have not been rerun since the
 fault latch and the latch gate changed ctrl and clkout.
 
-`make fidelity` on the circuits of this release is recorded in doc/fidelity.rst.
+`make fidelity` (doc/fidelity.rst) reran the loop at every corner, with
+both reference disturbances, and the wake at fast with chgtol a decade
+below CI's, on the circuits of this release: CLK_READY moved by at most
+0.00003 cycles, the slip figures stayed inside their rows (the largest
+change 0.36 mV in the VCTRL figure at fast), and no saved flop or latch
+output changed state without a clock, clear or input edge.
 
 The EN phase sweep (`make en-phase` on the circuits of commit e4482d0,
 doc/en_phase.rst) gave at most 6.76 cycles from EN to CLK_READY at slow and
