@@ -443,8 +443,11 @@ rising edge. The figures are listed below for both cases (A).
      - 0
 
 The VCTRL figure includes the drop across R_F that the running ramp draws
-in lock, 1 to 3 mV, which is gone while the ramp is held, so it overstates
-the charge lost. The re-release counts the fault's clear, the preset flop
+in lock, which is gone while the ramp is held, so it overstates the charge
+lost. In a scratch copy of the loop bench at tt with VCTRL and C1 written
+out (not kept in the project), VCTRL sat 1.8 to 3.2 mV below C1 in the
+20 ns before REF was lost, and C1 itself moved by -1.07 mV up to RUN's
+return. The re-release counts the fault's clear, the preset flop
 and RUN, 1.5 cycles, before the four agreeing compares, and is given 16
 cycles in place of the wake's 8 because the charge that the slipped compare
 moved drifts the restarted phase.

@@ -108,9 +108,9 @@ only while OSC and CLK are both low. The next rising reference edge clears
 the fault, and the loop is released as at a wake. The same latch closes
 the gate without an OSC edge, so EN falling reaches the sleep current even
 with the oscillator stopped. The VCTRL figure of the slip rows includes
-the drop of 1 to 3 mV across R_F that the running ramp draws in lock and
-that is gone while the ramp is held; C1's own voltage moves by the charge
-of the compare that slipped alone.
+the drop across R_F that the running ramp draws in lock and that is gone
+while the ramp is held (1.8 to 3.2 mV at tt in a scratch run, datasheet
+section 5.3).
 
 The transistor-dependent part of the period is the reset pulse, which the
 tune bench prints as reset_ns, against a 62.5 ns period: 6.79, 9.22 and
