@@ -218,9 +218,11 @@ the fix the design now carries and the run that covers each.
      - The sleep current was measured from power-up with EN low, so no latch
        passed through a run and a sleep entry.
      - medium
-     - The sleep bench locks, enters sleep inside a CLK pulse and averages
-       the supply current over the last 10 us of 20 us asleep; the wake
-       bench prints its own current asleep too.
+     - The sleep bench runs the bias, saw, divider and pump for two
+       reference cycles of RUN, enters sleep 3 ns after a reference edge
+       and averages the supply current over the last 10 us of 20 us
+       asleep; the wake bench, which sleeps once locked, inside a CLK
+       pulse, prints its own current asleep too.
      - ``sleep`` at tt, 85 C (sleep_current)
    * - L7
      - The README claimed -40 to 85 C while the 85 C rows were pending, and
