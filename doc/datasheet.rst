@@ -95,7 +95,8 @@ table.
      - slow
      - fast
      - Source
-   * - Locked frequency error, 20 reference cycles (%)
+   * - Locked frequency error, 20 reference cycles from 2 us after
+       CLK_READY (%)
      - 0.3 max
      - 0.0052 (A)
      - 0.0009 (A)
@@ -107,7 +108,8 @@ table.
      - 27.4 (A)
      - 31.4 (A)
      - transistors
-   * - Cycle-to-cycle period spread in lock (%)
+   * - Cycle-to-cycle period spread, 20 reference cycles from 2 us after
+       CLK_READY (%)
      - 1.5 max
      - 0.50 (A)
      - 0.12 (A)
@@ -119,7 +121,8 @@ table.
      -
      -
      - transistors
-   * - Enable to CLK_READY after 50 us asleep, 85 C (cycles)
+   * - Enable to CLK_READY after 50 us asleep, 85 C, VDD and temperature
+       as when EN fell (cycles)
      - 8 max
      - 6.76 (A)
      - 6.76 (A)
@@ -351,7 +354,9 @@ instant. The oscillator, clkout and bias keep running until the output
 gate's latch has closed and the current pulse has ended, at most one
 oscillator period, so no pulse is cut. Asleep, VCTRL is held on C1 and C2.
 On EN rising the held VCTRL skips the preset, and the loop wakes at its old
-frequency and in phase.
+frequency and in phase when VDD and temperature are as they were when EN
+fell; a change during sleep moves the oscillator's frequency at the held
+VCTRL, and the wake can then take longer than 8 cycles.
 
 The wake figures below are at 85 C at every corner.
 
@@ -855,8 +860,11 @@ Each stands in ``signoff/pending``, which CI prints, with its reason, and
        the divider (SSC pin) are later work of the specification.
    * - Release within the spread
      - 1.51 % just after CLK_READY at tt
-     - The loop bench measures the spread from 2 us after CLK_READY; the
-       narrow release window is not built.
+     - The spread from CLK_READY fails the 1.5 % row at tt, at fast, and
+       at ff with low R and C, 1.5 V and -40 C, by the widest margin at
+       that crossing (whole-loop runs from a discharged filter, not among
+       the project's benches). The loop bench measures the spread from
+       2 us after CLK_READY; the narrow release window is not built.
    * - Crossings of the corner ranges in CI
      - ``make crossed`` only
      - A configuration of the seven crossings with the phase-margin and

@@ -403,3 +403,10 @@ reason it is still open.
      - low
      - Open: a filter on VTH with the saw's next drawing.
      - ``make jitter``; noise_jitter_budget in signoff/pending
+   * - DS1
+     - The documents gave the locked spread and error without their start
+       2 us after CLK_READY, the spread's miss at tt alone, and the wake
+       without steady VDD and temperature.
+     - medium
+     - Stated.
+     - datasheet sections 4, 5.2, 13; README section 2

@@ -63,11 +63,11 @@ whole fast corner, run at 85 C; tt runs at 27 C and slow at -40 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
-| Locked frequency error, 20 reference cycles | 0.3 % | 0.0052 (CI) | 0.0009 (CI) | 0.0012 (CI) | loop |
+| Locked frequency error, 20 reference cycles from 2 us after CLK_READY | 0.3 % | 0.0052 (CI) | 0.0009 (CI) | 0.0012 (CI) | loop |
 | Enable to CLK_READY, filter discharged | 40 cycles | 19.4 (CI) | 27.4 (CI) | 31.4 (CI) | loop |
-| Cycle-to-cycle period spread | 1.5 % | 0.50 (CI) | 0.12 (CI) | 0.30 (CI) | loop |
+| Cycle-to-cycle period spread, 20 reference cycles from 2 us after CLK_READY | 1.5 % | 0.50 (CI) | 0.12 (CI) | 0.30 (CI) | loop |
 | Running current, 1.8 V, 27 C | 300 uA | 166.0 (CI) | | | loop |
-| Enable to CLK_READY after 50 us asleep, 85 C | 8 cycles | 6.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
+| Enable to CLK_READY after 50 us asleep, 85 C, VDD and temperature as when EN fell | 8 cycles | 6.76 (CI) | 6.76 (CI) | 5.76 (CI) | wake |
 | Runt pulses across sleep and wake, 85 C | 0 | 0 (CI) | 0 (CI) | 0 (CI) | wake |
 | Sleep current, 1.8 V, 85 C | 0.5 uA | 0.0052 (CI) | | | sleep |
 | VCTRL at 16 MHz, 30 mismatch samples | 0.45 to 1.05 V | | 0.8665 to 0.9684 (CI) | | tune |
