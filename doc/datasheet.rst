@@ -859,7 +859,8 @@ Each stands in ``signoff/pending``, which CI prints, with its reason, and
      - The 8 MHz range (RANGE pin) and the spread-spectrum modulation of
        the divider (SSC pin) are later work of the specification.
    * - Release within the spread
-     - 1.51 % just after CLK_READY at tt
+     - 1.51 % just after CLK_READY at tt (``loop`` with its window
+       moved to 0.25 us after CLK_READY, doc/failures/spread_after_ready.rst)
      - The spread from CLK_READY fails the 1.5 % row at tt, at fast, and
        at ff with low R and C, 1.5 V and -40 C, by the widest margin at
        that crossing (whole-loop runs from a discharged filter, not among

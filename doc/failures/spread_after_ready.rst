@@ -23,7 +23,7 @@ Cause
 
 Fix
    None in the circuit yet. The locked window of the loop bench starts
-   2 us after CLK_READY, and the datasheet must state that the spread in the
-   first cycles after CLK_READY can reach 1.5 %. A narrower lock window or
+   2 us after CLK_READY, and datasheet section 13 states that the spread
+   from CLK_READY fails the 1.5 % row. A narrower lock window or
    more agreeing compares before the release would close it, at the cost of
    lock time.
